@@ -1,0 +1,7 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. build tests]
+configure -testdir $here -tmpdir [file join $here .. build tests] -file *.test -singleproc 1
+exit [runAllTests]
