@@ -1,0 +1,13 @@
+* neuron channel: wake-up, then 5 kHz input
+.include rig.inc
+Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
+Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 200u)
+
+.tran 1u 10.9m
+.control
+set wr_singlescale
+set wr_vecnames
+save v(mask) v(spike_out) i(vprobe_vdda)
+run
+wrdata channel.txt v(mask) v(spike_out) i(vprobe_vdda)
+.endc
