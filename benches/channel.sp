@@ -1,5 +1,6 @@
 * neuron channel: wake-up, then 5 kHz input
 .include rig.inc
+Vdda_supply vdda_supply 0 {vdd}
 Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 200u)
 

@@ -1,5 +1,6 @@
 * neuron channel: first ten intervals at 10 kHz input, adaptation held at reset
 .include rig.inc
+Vdda_supply vdda_supply 0 {vdd}
 .param i_adw=0
 Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 100u)

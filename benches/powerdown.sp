@@ -1,5 +1,6 @@
 * neuron channel: power-down entered during an output pulse, 20 kHz input continuing
 .include rig.inc
+Vdda_supply vdda_supply 0 {vdd}
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 50u)
 
 * PD TRIGGER

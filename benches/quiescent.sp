@@ -1,5 +1,6 @@
 * neuron channel: wake-up, then no input
 .include rig.inc
+Vdda_supply vdda_supply 0 {vdd}
 Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
 Vspike spike_source 0 0
 

@@ -4,7 +4,6 @@
 .include bias.inc
 
 * SUPPLIES
-Vdda_supply vdda_supply 0 {vdd}
 Vprobe_vdda vdda_supply vdda 0
 Vccd vccd 0 {vdd_dig}
 

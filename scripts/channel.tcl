@@ -86,6 +86,27 @@ proc channel::powerdown {path vdd vdd_dig settle span} {
     return [dict create idd_na [expr {$current * 1e9}] entry_in_pulse $in_pulse entry_us [expr {$entry * 1e6}]]
 }
 
+# START-UP BENCH
+# Output events from the start of the supply ramp until I_tau first reaches 80% of its
+# final value (the mean of the last tenth of the record). Events after that are legitimate.
+proc channel::startup {path vdd ramp_start} {
+    set waves [waveform::read $path]
+    set times [waveform::column $waves time]
+    set current [lmap value [waveform::column $waves i(vprobe_itau)] {expr {abs($value)}}]
+    set end [lindex $times end]
+    set final [waveform::average $times $current [expr {$end - 0.1 * ($end - $ramp_start)}] $end]
+    if {$final <= 0} {
+        error "I_tau is zero at the end of the record, so the reference never started"
+    }
+    set ready [lindex [waveform::crossings $times $current [expr {0.8 * $final}] rise] 0]
+    if {$ready eq "" || $ready < $ramp_start} {
+        error "I_tau never rises through 80% of its final value after the ramp starts"
+    }
+    set events [rate::events $times [waveform::column $waves v(spike_out)] $vdd]
+    return [dict create spikes [rate::count_between $events $ramp_start $ready] \
+        ready_us [expr {($ready - $ramp_start) * 1e6}] itau_final_na [expr {$final * 1e9}]]
+}
+
 proc channel::print {figures} {
     dict for {name value} $figures {
         waveform::figure $name $value
@@ -99,6 +120,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "channel.tcl"} {
         channel {channel::print [channel::figures $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10e-3]}
         quiescent {channel::print [channel::quiescent $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 4e-3]}
         powerdown {channel::print [channel::powerdown $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 1e-3 2e-3]}
+        startup_channel {channel::print [channel::startup $record $env(SIGNOFF_VDD) 1e-3]}
         mismatch {channel::print [channel::mismatch $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10]}
         default {error "no bench '$bench' for channel.tcl"}
     }

@@ -89,4 +89,31 @@ test mismatch-too-few {fewer than eleven spikes after the mask fail} -body {
     channel::mismatch $path 1.8 1.8 10
 } -returnCodes error -match glob -result {*need 11*}
 
+# START-UP
+# I_tau rises linearly from zero at ramp to 50 pA at ramp + 100 us, then holds.
+proc startup_record {name ramp spikes} {
+    set text "time v(mask) v(spike_out) i(vprobe_itau)\n"
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 1e-6}]
+        set share [expr {min(max(($time - $ramp) / 100e-6, 0.0), 1.0)}]
+        set level 0.0
+        foreach start $spikes {
+            if {$time > $start && $time <= $start + 5e-6} {
+                set level 1.8
+            }
+        }
+        append text "$time 0.0 $level [expr {-50e-12 * $share}]\n"
+    }
+    return [makeFile $text $name]
+}
+
+test startup-ready {I_tau reaches 80% at ramp + 80 us; a spike before counts, one after does not} -body {
+    set figures [channel::startup [startup_record ramp.txt 1e-3 {1.05e-3 1.5e-3}] 1.8 1e-3]
+    list [dict get $figures spikes] [format %.1f [dict get $figures ready_us]] [format %.3f [dict get $figures itau_final_na]]
+} -result {1 80.0 0.050}
+
+test startup-dead {a reference that never starts fails} -body {
+    channel::startup [startup_record dead.txt 3e-3 {}] 1.8 1e-3
+} -returnCodes error -match glob -result {*never started*}
+
 cleanupTests

@@ -1,0 +1,18 @@
+* neuron channel: vdda ramps after vccd with pd low and 20 kHz input
+.include rig.inc
+
+* SUPPLY RAMP
+* The sequencer is released at 50 us and ends its count near 650 us, before vdda starts at 1 ms.
+Vdda_supply vdda_supply 0 PWL(0 0 1m 0 1.1m {vdd})
+Vpd pd_source 0 PWL(0 {vdd_dig} 50u {vdd_dig} 50.01u 0)
+Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 50u)
+Vprobe_itau itau_mon 0 0
+
+.tran 1u 2.5m
+.control
+set wr_singlescale
+set wr_vecnames
+save v(mask) v(spike_out) i(vprobe_itau)
+run
+wrdata startup_channel.txt v(mask) v(spike_out) i(vprobe_itau)
+.endc
