@@ -1,0 +1,95 @@
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts tau.tcl]
+
+# HELPERS
+# Rest level, then a step to the peak at 1 ms and an exponential decay with time constant tau.
+proc decay_record {name tau peak rest} {
+    set text "time i(vprobe)\n"
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 5e-6}]
+        if {$time < 1e-3} {
+            set value $rest
+        } else {
+            set value [expr {$rest + $peak * exp(-($time - 1e-3) / $tau)}]
+        }
+        append text [format "%.9e %.9e\n" $time $value]
+    }
+    return [makeFile $text $name]
+}
+
+proc fit_record {path} {
+    set waves [waveform::read $path]
+    set times [waveform::column $waves time]
+    set current [waveform::column $waves i(vprobe)]
+    set rest [lindex $current 0]
+    set above [lmap value $current {expr {$value - $rest}}]
+    lassign [tau::window $times $current 0.9e-3 $rest] from to
+    return [expr {1e6 * [tau::fit $times $above $from $to]}]
+}
+
+# FIT
+test fit-known {a 100 us decay fits to 100 us} -body {
+    format %.1f [fit_record [decay_record known.txt 100e-6 4e-9 0]]
+} -result {100.0}
+
+test fit-offset {a decay onto a negative rest level still fits to 60 us} -body {
+    format %.1f [fit_record [decay_record offset.txt 60e-6 4e-9 -80e-12]]
+} -result {60.0}
+
+test fit-rising {a growing signal fails instead of giving a negative tau} -body {
+    tau::fit {0 1e-4 2e-4} {1e-9 2e-9 4e-9} 0 2e-4
+} -returnCodes error -match glob -result {*does not decay*}
+
+test fit-negative {a window that reaches below zero fails} -body {
+    tau::fit {0 1e-4 2e-4} {1e-9 0 -1e-9} 0 2e-4
+} -returnCodes error -match glob -result {*not positive*}
+
+test window-share {the window runs from 80% to 20% of the peak} -body {
+    set path [decay_record window.txt 100e-6 1e-9 0]
+    set waves [waveform::read $path]
+    lassign [tau::window [waveform::column $waves time] [waveform::column $waves i(vprobe)] 0.9e-3 0] from to
+    # ln(1/0.8) and ln(1/0.2) times 100 us, within the 5 us grid's interpolation error
+    list [expr {abs(1e6 * ($from - 1e-3) - 22.31) < 0.1}] [expr {abs(1e6 * ($to - 1e-3) - 160.94) < 0.1}]
+} -result {1 1}
+
+test window-no-pulse {a record without a peak fails} -body {
+    tau::window {0 1e-3 2e-3} {1e-12 1e-12 1e-12} 0.5e-3 1e-12
+} -returnCodes error -match glob -result {*no peak*}
+
+test read-missing {a missing record fails} -body {
+    fit_record [file join [temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test read-garbled {a garbled record fails} -body {
+    fit_record [makeFile "time i(vprobe)\n0 1e-12\n1e-3 abc\n2e-3 1e-12\n" garbled.txt]
+} -returnCodes error -match glob -result {*no number*}
+
+# TEMPCO RESTORE
+# Hand values: at 0 C with res high, tc1 = -2.62e-3, so the factor is 1 + 0.0655 + 0.0016875.
+# At 70 C with res low, tc1 = -2.32e-3, so it is 1 - 0.1044 + 0.0054675.
+test tempco-cold {0 C at res high} -body {
+    format %.7f [tau::tempco_factor 0 high]
+} -result {1.0671875}
+
+test tempco-hot {70 C at res low} -body {
+    format %.7f [tau::tempco_factor 70 low]
+} -result {0.9010675}
+
+test tempco-nominal {25 C leaves tau alone} -body {
+    format %.7f [tau::tempco_factor 25 typ]
+} -result {1.0000000}
+
+test restore-share {only the xhigh_po share of R is corrected} -body {
+    list [format %.4f [tau::restore 100.0 0 high 1.0]] [format %.4f [tau::restore 100.0 0 high 0.7]]
+} -result {106.7188 104.7031}
+
+test tempco-unknown {an unknown res corner fails} -body {
+    tau::tempco_factor 27 nokit
+} -returnCodes error -match glob -result {*unknown res corner*}
+
+test tempco-garbled {a temperature that is no number fails} -body {
+    tau::tempco_factor hot typ
+} -returnCodes error -match glob -result {*no number*}
+
+cleanupTests
