@@ -16,7 +16,7 @@ Ig vb_g 0 {ig}
 XDg vb_g vb_g vbias vbias sky130_fd_pr__pfet_01v8 W=12 L=3.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * INPUT
-Vspike drive 0 PULSE(0 {vdd} 400u 10n 10n 990n 10m)
+Vspike drive 0 PULSE(0 1.8 400u 10n 10n 990n 10m)
 Rspike drive spike_in 10k
 
 * SYNAPSE AND RESTING MEMBRANE

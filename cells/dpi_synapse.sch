@@ -62,132 +62,32 @@ C {lab_pin.sym} -480 -310 0 0 {name=l30 lab=vsyn}
 C {lab_pin.sym} -520 -340 0 0 {name=l31 lab=pd_b}
 C {lab_pin.sym} -480 -340 0 0 {name=l32 lab=vdda}
 T {power-down pin, long so its off current stays under I_tau/10} -440 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1440 0 0 {name=M7A W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -1440 0 0 {name=M7A W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -1470 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} -180 -1410 0 0 {name=l34 lab=leak1}
 C {lab_pin.sym} -220 -1440 0 0 {name=l35 lab=vbp}
 C {lab_pin.sym} -180 -1440 0 0 {name=l36 lab=vdda}
-T {leak stack of twelve W=1.5 L=20, I_tau = I_ref/59, tracks the W=8 L=5 unit within 3% over corners} -140 -1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1440 0 0 {name=M8A W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {leak stack of two W=2.3 L=20, I_tau = I_ref/12.4 (0.245 nA at tt), set by simulation since narrow pFETs do not scale with W/L} -140 -1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1440 0 0 {name=M8A W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -1470 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 220 -1410 0 0 {name=l38 lab=monitor1}
 C {lab_pin.sym} 180 -1440 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 220 -1440 0 0 {name=l40 lab=vdda}
 T {monitor copy of the leak stack} 260 -1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1340 0 0 {name=M7B W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -1370 0 0 {name=l41 lab=leak1}
-C {lab_pin.sym} -180 -1310 0 0 {name=l42 lab=leak2}
-C {lab_pin.sym} -220 -1340 0 0 {name=l43 lab=vbp}
-C {lab_pin.sym} -180 -1340 0 0 {name=l44 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1340 0 0 {name=M8B W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -1370 0 0 {name=l45 lab=monitor1}
-C {lab_pin.sym} 220 -1310 0 0 {name=l46 lab=monitor2}
-C {lab_pin.sym} 180 -1340 0 0 {name=l47 lab=vbp}
-C {lab_pin.sym} 220 -1340 0 0 {name=l48 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1240 0 0 {name=M7C W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -1270 0 0 {name=l49 lab=leak2}
-C {lab_pin.sym} -180 -1210 0 0 {name=l50 lab=leak3}
-C {lab_pin.sym} -220 -1240 0 0 {name=l51 lab=vbp}
-C {lab_pin.sym} -180 -1240 0 0 {name=l52 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1240 0 0 {name=M8C W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -1270 0 0 {name=l53 lab=monitor2}
-C {lab_pin.sym} 220 -1210 0 0 {name=l54 lab=monitor3}
-C {lab_pin.sym} 180 -1240 0 0 {name=l55 lab=vbp}
-C {lab_pin.sym} 220 -1240 0 0 {name=l56 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1140 0 0 {name=M7D W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -1170 0 0 {name=l57 lab=leak3}
-C {lab_pin.sym} -180 -1110 0 0 {name=l58 lab=leak4}
-C {lab_pin.sym} -220 -1140 0 0 {name=l59 lab=vbp}
-C {lab_pin.sym} -180 -1140 0 0 {name=l60 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1140 0 0 {name=M8D W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -1170 0 0 {name=l61 lab=monitor3}
-C {lab_pin.sym} 220 -1110 0 0 {name=l62 lab=monitor4}
-C {lab_pin.sym} 180 -1140 0 0 {name=l63 lab=vbp}
-C {lab_pin.sym} 220 -1140 0 0 {name=l64 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1040 0 0 {name=M7E W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -1070 0 0 {name=l65 lab=leak4}
-C {lab_pin.sym} -180 -1010 0 0 {name=l66 lab=leak5}
-C {lab_pin.sym} -220 -1040 0 0 {name=l67 lab=vbp}
-C {lab_pin.sym} -180 -1040 0 0 {name=l68 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1040 0 0 {name=M8E W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -1070 0 0 {name=l69 lab=monitor4}
-C {lab_pin.sym} 220 -1010 0 0 {name=l70 lab=monitor5}
-C {lab_pin.sym} 180 -1040 0 0 {name=l71 lab=vbp}
-C {lab_pin.sym} 220 -1040 0 0 {name=l72 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -940 0 0 {name=M7F W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -970 0 0 {name=l73 lab=leak5}
-C {lab_pin.sym} -180 -910 0 0 {name=l74 lab=leak6}
-C {lab_pin.sym} -220 -940 0 0 {name=l75 lab=vbp}
-C {lab_pin.sym} -180 -940 0 0 {name=l76 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -940 0 0 {name=M8F W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -970 0 0 {name=l77 lab=monitor5}
-C {lab_pin.sym} 220 -910 0 0 {name=l78 lab=monitor6}
-C {lab_pin.sym} 180 -940 0 0 {name=l79 lab=vbp}
-C {lab_pin.sym} 220 -940 0 0 {name=l80 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -840 0 0 {name=M7G W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -870 0 0 {name=l81 lab=leak6}
-C {lab_pin.sym} -180 -810 0 0 {name=l82 lab=leak7}
-C {lab_pin.sym} -220 -840 0 0 {name=l83 lab=vbp}
-C {lab_pin.sym} -180 -840 0 0 {name=l84 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -840 0 0 {name=M8G W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -870 0 0 {name=l85 lab=monitor6}
-C {lab_pin.sym} 220 -810 0 0 {name=l86 lab=monitor7}
-C {lab_pin.sym} 180 -840 0 0 {name=l87 lab=vbp}
-C {lab_pin.sym} 220 -840 0 0 {name=l88 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -740 0 0 {name=M7H W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -770 0 0 {name=l89 lab=leak7}
-C {lab_pin.sym} -180 -710 0 0 {name=l90 lab=leak8}
-C {lab_pin.sym} -220 -740 0 0 {name=l91 lab=vbp}
-C {lab_pin.sym} -180 -740 0 0 {name=l92 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -740 0 0 {name=M8H W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -770 0 0 {name=l93 lab=monitor7}
-C {lab_pin.sym} 220 -710 0 0 {name=l94 lab=monitor8}
-C {lab_pin.sym} 180 -740 0 0 {name=l95 lab=vbp}
-C {lab_pin.sym} 220 -740 0 0 {name=l96 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -640 0 0 {name=M7I W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -670 0 0 {name=l97 lab=leak8}
-C {lab_pin.sym} -180 -610 0 0 {name=l98 lab=leak9}
-C {lab_pin.sym} -220 -640 0 0 {name=l99 lab=vbp}
-C {lab_pin.sym} -180 -640 0 0 {name=l100 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=M8I W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -670 0 0 {name=l101 lab=monitor8}
-C {lab_pin.sym} 220 -610 0 0 {name=l102 lab=monitor9}
-C {lab_pin.sym} 180 -640 0 0 {name=l103 lab=vbp}
-C {lab_pin.sym} 220 -640 0 0 {name=l104 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -540 0 0 {name=M7J W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -570 0 0 {name=l105 lab=leak9}
-C {lab_pin.sym} -180 -510 0 0 {name=l106 lab=leak10}
-C {lab_pin.sym} -220 -540 0 0 {name=l107 lab=vbp}
-C {lab_pin.sym} -180 -540 0 0 {name=l108 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -540 0 0 {name=M8J W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -570 0 0 {name=l109 lab=monitor9}
-C {lab_pin.sym} 220 -510 0 0 {name=l110 lab=monitor10}
-C {lab_pin.sym} 180 -540 0 0 {name=l111 lab=vbp}
-C {lab_pin.sym} 220 -540 0 0 {name=l112 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -440 0 0 {name=M7K W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -470 0 0 {name=l113 lab=leak10}
-C {lab_pin.sym} -180 -410 0 0 {name=l114 lab=leak11}
-C {lab_pin.sym} -220 -440 0 0 {name=l115 lab=vbp}
-C {lab_pin.sym} -180 -440 0 0 {name=l116 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -440 0 0 {name=M8K W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -470 0 0 {name=l117 lab=monitor10}
-C {lab_pin.sym} 220 -410 0 0 {name=l118 lab=monitor11}
-C {lab_pin.sym} 180 -440 0 0 {name=l119 lab=vbp}
-C {lab_pin.sym} 220 -440 0 0 {name=l120 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -340 0 0 {name=M7L W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -370 0 0 {name=l121 lab=leak11}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -340 0 0 {name=M7L W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -370 0 0 {name=l121 lab=leak1}
 C {lab_pin.sym} -180 -310 0 0 {name=l122 lab=vsyn}
 C {lab_pin.sym} -220 -340 0 0 {name=l123 lab=vbp}
 C {lab_pin.sym} -180 -340 0 0 {name=l124 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=M8L W=1.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 0 {name=l125 lab=monitor11}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=M8L W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -370 0 0 {name=l125 lab=monitor1}
 C {lab_pin.sym} 220 -310 0 0 {name=l126 lab=itau_mon}
 C {lab_pin.sym} 180 -340 0 0 {name=l127 lab=vbp}
 C {lab_pin.sym} 220 -340 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 0 0 {name=C1 model=cap_mim_m3_1 W=8.85 L=8.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 0 0 {name=C1 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -170 0 0 {name=l129 lab=vsyn}
 C {lab_pin.sym} -500 -110 0 0 {name=l130 lab=vdda}
-T {trims tau, the rest of C is gate capacitance, bottom plate c1 on vdda} -440 -150 0 0 0.2 0.2 {}
+T {0.53 pF, trims tau to about 101 us with the gate capacitance; bottom plate c1 on vdda} -440 -150 0 0 0.2 0.2 {}
 C {capa.sym} -700 100 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -700 70 0 0 {name=l131 lab=vsyn}
 C {lab_pin.sym} -700 130 0 0 {name=l132 lab=vssa}

@@ -39,12 +39,12 @@ C {lab_pin.sym} 480 -300 0 0 {name=l1010 lab=fire_n}
 C {lab_pin.sym} 520 -270 0 0 {name=l1011 lab=fb}
 C {lab_pin.sym} 520 -300 0 0 {name=l1012 lab=vdda}
 T {feedback switch, on once fire_n falls} 560 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=Mfblim L=5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=Mfblim L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 0 {name=l1013 lab=fb}
 C {lab_pin.sym} 480 -150 0 0 {name=l1014 lab=vbp}
 C {lab_pin.sym} 520 -120 0 0 {name=l1015 lab=vmem}
 C {lab_pin.sym} 520 -150 0 0 {name=l1016 lab=vdda}
-T {limits the feedback to 4 I_ref (12 nA), below the refractory reset} 560 -170 0 0 0.2 0.2 {}
+T {limits the feedback to a few I_ref, below the refractory reset; short, to keep gate load off vbp} 560 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mpdup L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l1017 lab=vdda}
 C {lab_pin.sym} 480 0 0 0 {name=l1018 lab=pd_b}
@@ -129,24 +129,24 @@ C {lab_pin.sym} 1480 150 0 0 {name=l1070 lab=out_n}
 C {lab_pin.sym} 1520 180 0 0 {name=l1071 lab=out_tail}
 C {lab_pin.sym} 1520 150 0 0 {name=l1072 lab=vssa}
 T {output driver} 1560 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mons L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mons L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l1073 lab=out_tail}
 C {lab_pin.sym} 1480 300 0 0 {name=l1074 lab=vbn}
 C {lab_pin.sym} 1520 330 0 0 {name=l1075 lab=vssa}
 C {lab_pin.sym} 1520 300 0 0 {name=l1076 lab=vssa}
-T {starving at 8 I_ref (23 nA), about 0.5 us edges into the load} 1560 280 0 0 0.2 0.2 {}
+T {starving at several I_ref, about 0.5 us edges into the load; short, to keep gate load off vbn} 1560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 150 0 0 {name=Mop L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 0 {name=l1077 lab=out_head}
 C {lab_pin.sym} 1980 150 0 0 {name=l1078 lab=out_n}
 C {lab_pin.sym} 2020 180 0 0 {name=l1079 lab=spike_out}
 C {lab_pin.sym} 2020 150 0 0 {name=l1080 lab=vdda}
 T {output driver} 2060 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mops L=5 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mops L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l1081 lab=vdda}
 C {lab_pin.sym} 1980 0 0 0 {name=l1082 lab=vbp}
 C {lab_pin.sym} 2020 30 0 0 {name=l1083 lab=out_head}
 C {lab_pin.sym} 2020 0 0 0 {name=l1084 lab=vdda}
-T {starving at 8 I_ref} 2060 -20 0 0 0.2 0.2 {}
+T {starving at several I_ref; short, to keep gate load off vbp} 2060 -20 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1000 400 0 0 0.3 0.3 {}
 C {capa.sym} 1000 500 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 1000 470 0 0 {name=l1085 lab=fire_n}

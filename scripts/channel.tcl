@@ -104,7 +104,7 @@ proc channel::startup {path vdd ramp_start} {
     }
     set events [rate::events $times [waveform::column $waves v(spike_out)] $vdd]
     return [dict create spikes [rate::count_between $events $ramp_start $ready] \
-        ready_us [expr {($ready - $ramp_start) * 1e6}] itau_final_na [expr {$final * 1e9}]]
+        ready_us [expr {($ready - $ramp_start) * 1e6}] itau_na [expr {$final * 1e9}]]
 }
 
 proc channel::print {figures} {
@@ -120,7 +120,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "channel.tcl"} {
         channel {channel::print [channel::figures $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10e-3]}
         quiescent {channel::print [channel::quiescent $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 4e-3]}
         powerdown {channel::print [channel::powerdown $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 1e-3 2e-3]}
-        startup_channel {channel::print [channel::startup $record $env(SIGNOFF_VDD) 1e-3]}
+        startup {channel::print [channel::startup $record $env(SIGNOFF_VDD) 1e-3]}
         mismatch {channel::print [channel::mismatch $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10]}
         default {error "no bench '$bench' for channel.tcl"}
     }

@@ -109,7 +109,7 @@ proc startup_record {name ramp spikes} {
 
 test startup-ready {I_tau reaches 80% at ramp + 80 us; a spike before counts, one after does not} -body {
     set figures [channel::startup [startup_record ramp.txt 1e-3 {1.05e-3 1.5e-3}] 1.8 1e-3]
-    list [dict get $figures spikes] [format %.1f [dict get $figures ready_us]] [format %.3f [dict get $figures itau_final_na]]
+    list [dict get $figures spikes] [format %.1f [dict get $figures ready_us]] [format %.3f [dict get $figures itau_na]]
 } -result {1 80.0 0.050}
 
 test startup-dead {a reference that never starts fails} -body {

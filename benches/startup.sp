@@ -1,4 +1,4 @@
-* neuron channel: vdda ramps after vccd with pd low and 20 kHz input
+* neuron channel start-up: vdda ramps from 0 V after vccd, with pd low and 20 kHz input
 .include rig.inc
 
 * SUPPLY RAMP
@@ -14,5 +14,5 @@ set wr_singlescale
 set wr_vecnames
 save v(mask) v(spike_out) i(vprobe_itau)
 run
-wrdata startup_channel.txt v(mask) v(spike_out) i(vprobe_itau)
+wrdata startup.txt v(mask) v(spike_out) i(vprobe_itau)
 .endc
