@@ -8,6 +8,8 @@ Vpd pd_source 0 PWL(0 {vdd_dig} 50u {vdd_dig} 50.01u 0)
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 50u)
 Vprobe_itau itau_mon 0 0
 
+* Gear integration, because the trapezoidal rule rings by tens of pA on I_tau
+.option method=gear
 .tran 1u 2.5m
 .control
 set wr_singlescale

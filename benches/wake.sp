@@ -9,6 +9,8 @@ Vpd pd_source 0 PWL(0 {vdd_dig} 3m {vdd_dig} 3.00001m 0)
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 200u)
 Vprobe_itau itau_mon 0 0
 
+* Gear integration, because the trapezoidal rule rings by tens of pA on I_tau
+.option method=gear
 .tran 2u 4.5m
 .control
 set wr_singlescale

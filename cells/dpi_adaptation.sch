@@ -25,13 +25,13 @@ T {source follower charges refr to about 1.2 V during the spike} 60 -320 0 0 0.2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=Crefr W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l1005 lab=refr}
 C {lab_pin.sym} 0 -120 0 0 {name=l1006 lab=vssa}
-T {76 fF; with 0.7 nA gives a ramp of about 150 us} 60 -170 0 0 0.2 0.2 {}
+T {76 fF; discharged from about 1.2 V at 0.85 nA, a ramp of about 110 us} 60 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=Mrd L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l1007 lab=refr}
 C {lab_pin.sym} 480 -300 0 0 {name=l1008 lab=vbn}
 C {lab_pin.sym} 520 -270 0 0 {name=l1009 lab=vssa}
 C {lab_pin.sym} 520 -300 0 0 {name=l1010 lab=vssa}
-T {I_ref/4 discharge sets t_refr; 16 um2 for matching} 560 -320 0 0 0.2 0.2 {}
+T {0.85 nA discharge (I_ref/3.5 at tt) sets t_refr; 16 um2 for matching} 560 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=Mrpd L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 0 {name=l1011 lab=refr}
 C {lab_pin.sym} 480 -150 0 0 {name=l1012 lab=pd_a}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 520 70 0 0 {name=l1043 lab=vdda}
 C {lab_pin.sym} 480 100 0 0 {name=l1044 lab=vbp}
 C {lab_pin.sym} 520 130 0 0 {name=l1045 lab=gain_mid}
 C {lab_pin.sym} 520 100 0 0 {name=l1046 lab=vdda}
-T {two in series give I_ref/54 for the gain diode} 560 80 0 0 0.2 0.2 {}
+T {two in series give about 280 pA (I_ref/11 at tt) for the gain diode} 560 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 250 0 0 {name=Mgb2 L=17 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 220 0 0 {name=l1047 lab=gain_mid}
 C {lab_pin.sym} 480 250 0 0 {name=l1048 lab=vbp}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1020 70 0 0 {name=l1055 lab=vadapt}
 C {lab_pin.sym} 980 100 0 0 {name=l1056 lab=vbn}
 C {lab_pin.sym} 1020 130 0 0 {name=l1057 lab=leak_1}
 C {lab_pin.sym} 1020 100 0 0 {name=l1058 lab=vssa}
-T {three in series give I_ref/116 (25 pA), tau_adapt about 1.5 ms} 1060 80 0 0 0.2 0.2 {}
+T {three in series give about 39 pA (I_ref/76 at tt); with 1 pF, C U_T/(kappa I) is about 1 ms} 1060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mal2 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l1059 lab=leak_1}
 C {lab_pin.sym} 980 250 0 0 {name=l1060 lab=vbn}

@@ -36,7 +36,7 @@ C {lab_pin.sym} 520 -360 0 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 480 -330 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 520 -300 0 0 {name=l11 lab=gain_mid}
 C {lab_pin.sym} 520 -330 0 0 {name=l12 lab=vdda}
-T {two in series give W/L 1/34, I_ref/54 (about 54 pA)} 560 -350 0 0 0.2 0.2 {}
+T {two in series give I_gain of about 280 pA (I_ref/11 at tt, from simulation; narrow pFETs do not follow W/L)} 560 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -230 0 0 {name=Mgb2 L=17 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -260 0 0 {name=l13 lab=gain_mid}
 C {lab_pin.sym} 480 -230 0 0 {name=l14 lab=vbp}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 60 0 0 {name=l21 lab=vmem}
 C {lab_pin.sym} -20 90 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 20 120 0 0 {name=l23 lab=leak_mid}
 C {lab_pin.sym} 20 90 0 0 {name=l24 lab=vssa}
-T {two in series give W/L 1/70, I_ref/70 (about 41 pA); 17.5 um2 each} 60 70 0 0 0.2 0.2 {}
+T {two in series give about 61 pA (I_ref/49 at tt, from simulation); 17.5 um2 each} 60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 190 0 0 {name=Mleak2 L=17.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 160 0 0 {name=l25 lab=leak_mid}
 C {lab_pin.sym} -20 190 0 0 {name=l26 lab=vbn}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l28 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 110 0 0 {name=Cmem W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 500 80 0 0 {name=l29 lab=vmem}
 C {lab_pin.sym} 500 140 0 0 {name=l30 lab=vssa}
-T {1.9 pF, top plate on vmem; with the leak gives tau_mem about 1.8 ms} 540 100 0 0 0.2 0.2 {}
+T {1.9 pF, top plate on vmem; C U_T/(kappa I_leak) is about 1.2 ms for kappa = 0.7} 540 100 0 0 0.2 0.2 {}
 
 T {RESET SWITCHES} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=Mrst L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 520 360 0 0 {name=l43 lab=vmem}
 C {lab_pin.sym} 480 390 0 0 {name=l44 lab=refr}
 C {lab_pin.sym} 520 420 0 0 {name=l45 lab=vssa}
 C {lab_pin.sym} 520 390 0 0 {name=l46 lab=vssa}
-T {refractory reset, driven by the ramp itself; must beat the spike feedback (12 nA)} 540 370 0 0 0.2 0.2 {}
+T {refractory reset, driven by the ramp itself; must beat the spike feedback (about 20 nA)} 540 370 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} 500 500 0 0 0.3 0.3 {}
 C {capa.sym} 500 590 0 0 {name=Cw1 value=5f m=1}

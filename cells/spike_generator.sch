@@ -44,7 +44,7 @@ C {lab_pin.sym} 520 -180 0 0 {name=l1013 lab=fb}
 C {lab_pin.sym} 480 -150 0 0 {name=l1014 lab=vbp}
 C {lab_pin.sym} 520 -120 0 0 {name=l1015 lab=vmem}
 C {lab_pin.sym} 520 -150 0 0 {name=l1016 lab=vdda}
-T {limits the feedback to a few I_ref, below the refractory reset; short, to keep gate load off vbp} 560 -170 0 0 0.2 0.2 {}
+T {limits the feedback to about 20 nA, below the refractory reset; short, to keep gate load off vbp} 560 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=Mpdup L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l1017 lab=vdda}
 C {lab_pin.sym} 480 0 0 0 {name=l1018 lab=pd_b}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l1029 lab=inv_tail}
 C {lab_pin.sym} -20 400 0 0 {name=l1030 lab=vbn}
 C {lab_pin.sym} 20 430 0 0 {name=l1031 lab=vssa}
 C {lab_pin.sym} 20 400 0 0 {name=l1032 lab=vssa}
-T {starving at 2 I_ref, since fire_n rises slowly at I_th} 60 380 0 0 0.2 0.2 {}
+T {starving at 2 I_ref (5.8 nA), since fire_n rises slowly at I_th} 60 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=Mspd L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 120 0 0 {name=l1033 lab=spike}
 C {lab_pin.sym} 480 150 0 0 {name=l1034 lab=pd_a}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1520 270 0 0 {name=l1073 lab=out_tail}
 C {lab_pin.sym} 1480 300 0 0 {name=l1074 lab=vbn}
 C {lab_pin.sym} 1520 330 0 0 {name=l1075 lab=vssa}
 C {lab_pin.sym} 1520 300 0 0 {name=l1076 lab=vssa}
-T {starving at several I_ref, about 0.5 us edges into the load; short, to keep gate load off vbn} 1560 280 0 0 0.2 0.2 {}
+T {starving at about 10 nA; short, to keep gate load off vbn} 1560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 150 0 0 {name=Mop L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 0 {name=l1077 lab=out_head}
 C {lab_pin.sym} 1980 150 0 0 {name=l1078 lab=out_n}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l1081 lab=vdda}
 C {lab_pin.sym} 1980 0 0 0 {name=l1082 lab=vbp}
 C {lab_pin.sym} 2020 30 0 0 {name=l1083 lab=out_head}
 C {lab_pin.sym} 2020 0 0 0 {name=l1084 lab=vdda}
-T {starving at several I_ref; short, to keep gate load off vbp} 2060 -20 0 0 0.2 0.2 {}
+T {starving at about 35 nA; short, to keep gate load off vbp} 2060 -20 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1000 400 0 0 0.3 0.3 {}
 C {capa.sym} 1000 500 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 1000 470 0 0 {name=l1085 lab=fire_n}

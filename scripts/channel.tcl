@@ -87,24 +87,37 @@ proc channel::powerdown {path vdd vdd_dig settle span} {
 }
 
 # START-UP BENCH
-# Output events from the start of the supply ramp until I_tau first reaches 80% of its
-# final value (the mean of the last tenth of the record). Events after that are legitimate.
+# I_tau at the end of the record (the mean of its last tenth), and the output events from the
+# start of the supply ramp until I_tau first reaches 80% of that. Events after that are
+# legitimate. A reference that never gets there is a result: its I_tau is printed, and every
+# event after the ramp counts.
 proc channel::startup {path vdd ramp_start} {
     set waves [waveform::read $path]
     set times [waveform::column $waves time]
     set current [lmap value [waveform::column $waves i(vprobe_itau)] {expr {abs($value)}}]
     set end [lindex $times end]
+    if {$ramp_start >= $end} {
+        error "the record ends before the supply ramp starts"
+    }
     set final [waveform::average $times $current [expr {$end - 0.1 * ($end - $ramp_start)}] $end]
-    if {$final <= 0} {
-        error "I_tau is zero at the end of the record, so the reference never started"
-    }
-    set ready [lindex [waveform::crossings $times $current [expr {0.8 * $final}] rise] 0]
-    if {$ready eq "" || $ready < $ramp_start} {
-        error "I_tau never rises through 80% of its final value after the ramp starts"
-    }
     set events [rate::events $times [waveform::column $waves v(spike_out)] $vdd]
-    return [dict create spikes [rate::count_between $events $ramp_start $ready] \
-        ready_us [expr {($ready - $ramp_start) * 1e6}] itau_na [expr {$final * 1e9}]]
+
+    set ready ""
+    foreach time [waveform::crossings $times $current [expr {0.8 * $final}] rise] {
+        if {$time >= $ramp_start} {
+            set ready $time
+            break
+        }
+    }
+    set figures [dict create itau_na [expr {$final * 1e9}]]
+    if {$ready eq ""} {
+        puts stderr "ready_us not computed: I_tau never rises through 80% of its final value after the ramp"
+        dict set figures spikes [rate::count_between $events $ramp_start [expr {$end + 1}]]
+    } else {
+        dict set figures spikes [rate::count_between $events $ramp_start $ready]
+        dict set figures ready_us [expr {($ready - $ramp_start) * 1e6}]
+    }
+    return $figures
 }
 
 proc channel::print {figures} {

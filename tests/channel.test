@@ -112,8 +112,13 @@ test startup-ready {I_tau reaches 80% at ramp + 80 us; a spike before counts, on
     list [dict get $figures spikes] [format %.1f [dict get $figures ready_us]] [format %.3f [dict get $figures itau_na]]
 } -result {1 80.0 0.050}
 
-test startup-dead {a reference that never starts fails} -body {
-    channel::startup [startup_record dead.txt 3e-3 {}] 1.8 1e-3
-} -returnCodes error -match glob -result {*never started*}
+test startup-dead {a reference that never starts gives zero I_tau, and every spike after the ramp counts} -body {
+    set figures [channel::startup [startup_record dead.txt 3e-3 {0.5e-3 1.2e-3 1.9e-3}] 1.8 1e-3]
+    list [format %.3f [dict get $figures itau_na]] [dict get $figures spikes] [dict exists $figures ready_us]
+} -result {0.000 2 0}
+
+test startup-short {a record that ends before the ramp fails} -body {
+    channel::startup [startup_record early.txt 3e-3 {}] 1.8 5e-3
+} -returnCodes error -match glob -result {*before the supply ramp*}
 
 cleanupTests

@@ -1,0 +1,89 @@
+# Neuron channel macro
+
+A spiking neuron channel for one taxel of an event-based tactile sensor chip, built as a hard analog macro in SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). Input address-events arrive as 1 us pulses. A differential-pair integrator (DPI) synapse in weak inversion low-pass filters them into a current, an integrate-and-fire neuron with refractory period and spike-frequency adaptation integrates that current, and the macro emits an output event only under sustained input. A small SystemVerilog sequencer on its own digital supply defines the wake-up after power-down.
+
+```
+                 vb_w  vb_g                      vb_th            mask
+                  |     |                          |                |
+ spike_in --> dpi_synapse --isyn--> dpi_membrane --vmem--> spike_generator --> spike_out
+                  ^                    ^     ^                 |  spike
+                  |            I_adapt |     | refr            v
+                  |                    +---- dpi_adaptation <--+
+                  |                           ^ vb_adw
+   pd --> beta_reference -- vbp, vbn, bias_ok --> every block
+                  |
+              itau_mon     clk, pd --> wake_sequencer --> rst_mem, mask
+                            pd, rst_mem, mask --> level_shifter (x3) --> vdda domain
+```
+
+The first cut is complete at transistor level and simulated from schematics. No block is drawn yet.
+
+## Results
+
+Figures from `signoff run signoff/channel.toml` on the schematics (kit models, no extraction), run on 2026-12-22 at the commit that added this table. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Output rate, 5 kHz input, count in 10 ms | 900 Hz | 800 Hz | 900 Hz | 800 to 1200 at tt, 500 to 2000 at every corner |
+| Output rate, (N−1)/(t_N − t_1) over the same window | 1000 Hz | 817 Hz | 995 Hz | information |
+| Output spikes while masked | 0 | 0 | 0 | 0 |
+| Active analog power, 5 kHz input | 23.6 nW | 18.9 nW | 29.6 nW | below 40 nW at tt |
+| Quiescent analog power, no input | 11.4 nW | | | below 15 nW at tt (stretch) |
+| Power-down current, vccd 1.62 and 1.98 V | | | 0.16 nA | below 5 nA at ff_hot |
+| Synaptic τ, resistor tempco restored | 100.8 us | 135.7 us | 71.2 us | 70 to 140 us |
+| Synaptic linearity, 1 to 20 kHz | 31% | 41% | 17% | below 10% (open) |
+| I_tau after a supply ramp from zero | 0.244 nA | 0.206 nA | 0.297 nA | at least 0.15 nA |
+| Wake-up, release to I_tau within 5% | | 211 us | | below 300 us at ss_cold |
+| Output spikes while vdda ramps after vccd | 0 | 0 | 0 | 0 |
+| Rate σ/μ, 10 kHz input, 30 mismatch samples | 6.6% | | | below 20% |
+| Sequencer bench failures, unknown outputs | 0, 0 | | | 0, 0 |
+
+Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints on every run. The design notes (doc/design_notes.rst) keep each failure met while building, and doc/design_review.rst keeps the cases of the plan review with the runs that cover them.
+
+## Commands
+
+```
+make sim     # netlists and sequencer build, then the channel bench at tt: output rate and power
+make test    # the project's own tests, then signoff run on each configuration in signoff/
+```
+
+Both commands build everything they need from source. `make test` is what `.ci/run` calls.
+
+The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
+
+## Bias settings
+
+The bias pins are gate voltages. In every bench each pin is driven by a diode-connected kit transistor of the type and rail of the node it is compared with, fed by a fixed current from a separate supply (benches/bias.inc). None of these currents flows in the macro's vdda.
+
+| Pin | Diode | Typical current |
+|---|---|---|
+| vb_w | nFET W=8 L=2 on vssa | 1 uA (weight, flows only during a 1 us input pulse) |
+| vb_g | pFET W=12 L=3.2 on vdda | 8 pA (synaptic gain) |
+| vb_th | pFET W=8 L=5 on vdda | 1 nA (spike threshold) |
+| vb_adw | nFET W=4 L=4 on vssa | 3 nA (adaptation weight, 0 holds adaptation at reset) |
+
+## Ports of neuron_channel
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
+| vccd, vssd | supply | digital supply of the sequencer and the level shifters' inputs, 1.62 to 1.98 V |
+| spike_in | input | input events, 1 us pulses at 1.8 V |
+| spike_out | output | output events at vdda level |
+| pd | input | power-down, high active, vccd level |
+| rst_mem, mask | input | from wake_sequencer, vccd level |
+| vb_w, vb_g, vb_th, vb_adw | bias | gate-voltage bias pins |
+| itau_mon | output | drain of a copy of the synapse's I_tau, open when unused |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as xschem schematics with the kit's symbols |
+| spice | neuron_channel, written by hand, and the sequencer's co-simulation wrapper |
+| rtl | wake_sequencer |
+| benches | ngspice decks, one for each bench of the sign-off configuration |
+| scripts | measurements that read the benches' waveforms (Tcl) and the sequencer bench |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | tests of the measurements and the sequencer, planted faults |
+| doc | design review and design notes |
