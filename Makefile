@@ -1,4 +1,3 @@
-# Neuron channel macro: netlists, logic, benches and sign-off
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))

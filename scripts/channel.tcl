@@ -1,4 +1,3 @@
-# Post scripts of the whole-channel benches: wake-up, rates, power.
 set here [file dirname [file normalize [info script]]]
 source [file join $here waveform.tcl]
 source [file join $here rate.tcl]

@@ -1,5 +1,3 @@
-# Spike trains: event times, counts and rates.
-
 namespace eval rate {}
 
 # EVENTS

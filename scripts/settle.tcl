@@ -1,9 +1,3 @@
-# Settling time of a current after power-down release.
-# Usage: tclsh scripts/settle.tcl FILE CURRENT RELEASE ?PREFIX?
-# RELEASE is a time in seconds, or the name of a power-down column whose first fall through
-# half its swing marks the release. PREFIX goes before the figure names. FILE is read from
-# $SIGNOFF_DIR when that is set.
-
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 namespace eval settle {
@@ -79,7 +73,7 @@ proc settle::measure {times values release} {
 # MAIN
 proc settle::main {arguments} {
     if {[llength $arguments] < 3 || [llength $arguments] > 4} {
-        error "usage: settle.tcl FILE CURRENT RELEASE ?PREFIX?"
+        error "usage: settle.tcl FILE CURRENT RELEASE ?PREFIX? (RELEASE is a time in s, or a column whose first fall marks it; FILE is read from SIGNOFF_DIR when set)"
     }
     lassign $arguments path current release prefix
     if {$prefix ne ""} {

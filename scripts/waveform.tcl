@@ -1,12 +1,10 @@
-# Waveforms written by ngspice's wrdata, and the measurements taken from them.
-# Decks write them after 'set wr_singlescale' and 'set wr_vecnames', so the file has one
-# header line of vector names and one row of numbers per time point.
-
 namespace eval waveform {
     namespace export read column crossings average value_at figure
 }
 
 # READ
+# Decks write with 'set wr_singlescale' and 'set wr_vecnames', so a file has one line of
+# vector names and one row of numbers per time point.
 proc waveform::read {path} {
     if {![file exists $path]} {
         error "waveform file $path is missing"
