@@ -9,7 +9,7 @@ Reference
 - **I_ref 4.3 nA at 26 MΩ.** The plan's resistor gave 4.3 nA at tt instead of 2.9 nA, because the kit pFET's κ is about 0.53 rather than 0.7 and the nFET mirror carries an 8% error from its V_DS difference. R was raised to 37 MΩ (46 segments of res_xhigh_po_0p35, L = 110 um). Reference-only start-up deck, tt.
 - **Copies do not follow W/L.** A W=1, L=16.5 pair of pFETs gave I_ref/10 where W/L predicted I_ref/53, because narrow pFETs carry about four times more current per square than the W=8 L=5 unit. Every copy of I_ref is now sized from simulation and its ratio is given as measured. Reference-only start-up deck, tt.
 - **Ringing pA currents.** With trapezoidal integration the drain currents of tens of pA swung by nA between steps in the reference-only decks, and I_tau in the whole-channel wake bench alternated by ±50 pA about 200 us after release (wake, ss_cold), against a ±10 pA settling band. The wake and startup benches run with Gear integration.
-- **ref_startup could not pass with M = 53.** An I_ref/53 copy carries 0.055 nA when the reference is fully up, against the specification's limit of at least 0.15 nA, and the planted start-up fault could then not turn a passing row into a failing one. Its long stack of eleven pFETs also took about 720 us to recharge its inner nodes after a wake-up. The synapse was moved to I_tau = I_ref/12.4 (next section). startup at tt now reads 0.245 nA.
+- **ref_startup could not pass with M = 53.** An I_ref/53 copy carries 0.055 nA when the reference is fully up, against the specification's limit of at least 0.15 nA, and the planted start-up fault could then not turn a passing row into a failing one. Its long stack of eleven pFETs also took about 720 us to recharge its inner nodes after a wake-up. The synapse was moved to I_tau = I_ref/12.4 (next section). The startup bench now reads 0.244 nA at tt and 0.206 nA at ss_cold (signoff run).
 
 Synapse
 -------
@@ -33,7 +33,7 @@ Membrane, spike generator and adaptation
 - **No spike formed.** In the first development deck fire_n dipped only to 1.0 V. The refractory capacitor was charged by a pFET on fire_n, which started the membrane reset before the spike inverter switched. The refractory capacitor is now charged by an nFET follower on the finished spike (development deck of the three cells, tt).
 - **First interval too long with adaptation.** The DC operating point left the adaptation node near 0.4 V through leakage, and the first interval stretched to 2.7 ms. In the channel, power-down pins that node to vssa, so it starts from 0 V at every wake-up. The development deck was started with the node at 0 V to see the adaptation itself.
 - **Drain and source swapped.** Both pFETs of the adaptation's gain bias were entered with drain and source exchanged. The netlist was read before any run and the schematic corrected.
-- **Wake-up too slow at ss_cold.** wake_time read 338 us (wake, ss_cold) against 300 us. The spike generator's feedback limiter and output starving devices (W=32 and W=64 at L=5 on vbp, W=32 at L=4 on vbn) put about 600 um² of gate on the bias lines. They were made short (L = 1 um, W of 6 to 12 um), since their currents need no precision. wake_time is now 213 us.
+- **Wake-up too slow at ss_cold.** wake_time read 338 us (wake, ss_cold) against 300 us. The spike generator's feedback limiter and output starving devices (W=32 and W=64 at L=5 on vbp, W=32 at L=4 on vbn) put about 600 um² of gate on the bias lines. They were made short (L = 1 um, W of 6 to 12 um), since their currents need no precision. wake_time is now 211 us (signoff run, ss_cold, with Gear integration).
 
 Sequencer, co-simulation and level shifter
 -------------------------------------------
