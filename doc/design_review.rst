@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand from the kit's model files, recomputed the budgets and reported only faults they could show with a failing case. The table keeps each case, its severity, the fix and the bench or row that covers it. A second reading of the plan added case S1.
 
-Where the first cut departs from the plan's topology, the fix is given as built. The membrane, its adaptation and the refractory ramp are referred to vssa in the first cut (membrane at rest near 0 V), so the refractory ramp has the right sense for an nFET reset and is charged by the spike itself.
+Where the first cut departs from the plan's topology, the fix is given as built. The membrane, its adaptation and the refractory ramp are referred to vssa in the first cut (membrane at rest near 0 V), so the refractory ramp has the right sense for an nFET reset and is charged by the spike itself. The synapse runs at I_tau = I_ref/12.4 on 0.53 pF instead of the plan's I_ref/53 on 0.15 pF. These departures have not yet been reviewed by reviewers outside the design, and stand in the pending list until they are.
 
 .. list-table::
    :header-rows: 1
