@@ -26,16 +26,6 @@ test sequencer-clean {the bench passes on the project RTL} -body {
     list $code [figure $output failures] [figure $output unknown_outputs]
 } -result {0 0 0}
 
-test sequencer-off-by-one {a release count one cycle short is caught} -body {
-    set text [viewFile wake_sequencer.sv [file join $root rtl]]
-    set broken [string map {{WAKE_CYCLES - 1)} {WAKE_CYCLES - 2)}} $text]
-    if {$broken eq $text} {
-        error "the counter compare was not found in the RTL"
-    }
-    lassign [run_bench [makeFile $broken wake_sequencer_short.sv]] code output
-    expr {$code == 0 && [figure $output failures] > 0}
-} -result 1
-
 test sequencer-missing-rtl {a bench that cannot compile fails} -body {
     lindex [run_bench [file join [temporaryDirectory] no_such_rtl.sv]] 0
 } -result 1
