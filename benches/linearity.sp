@@ -1,22 +1,20 @@
 DPI synapse mean current against input rate
 
-.param iw=1u ig=3p period=1m
+.param period=1m
 
 * SUPPLIES
-Vdd vdda 0 {vdd}
-Vbias vbias 0 {vdd}
+Vdda_supply vdda_supply 0 {vdd}
+Vprobe_vdda vdda_supply vdda 0
 
 * REFERENCE
 Xref vdda 0 0 vdda vbp vbn bias_ok bias_ok_n beta_reference
 
-* BIAS DIODES
-Iw vbias vb_w {iw}
-XDw vb_w vb_w 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Ig vb_g 0 {ig}
-XDg vb_g vb_g vbias vbias sky130_fd_pr__pfet_01v8 W=12 L=3.2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* BIAS
+* The channel's own bias generator at the typical settings, because tau moves with the pulse amplitude.
+.include bias.inc
 
 * INPUT
-Vspike drive 0 PULSE(0 1.8 400u 10n 10n 990n {period})
+Vspike drive 0 PULSE(0 1.8 400u 10n 10n 1u {period})
 Rspike drive spike_in 10k
 
 * SYNAPSE AND RESTING MEMBRANE

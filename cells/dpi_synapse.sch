@@ -84,10 +84,10 @@ C {lab_pin.sym} 220 -370 0 0 {name=l125 lab=monitor1}
 C {lab_pin.sym} 220 -310 0 0 {name=l126 lab=itau_mon}
 C {lab_pin.sym} 180 -340 0 0 {name=l127 lab=vbp}
 C {lab_pin.sym} 220 -340 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 0 0 {name=C1 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -170 0 0 {name=l129 lab=vsyn}
 C {lab_pin.sym} -500 -110 0 0 {name=l130 lab=vdda}
-T {0.53 pF, trims tau to about 101 us with the gate capacitance; bottom plate c1 on vdda} -440 -150 0 0 0.2 0.2 {}
+T {0.50 pF, trims tau to about 100 us at the typical I_g (8 pA) with the gate capacitance; bottom plate c1 on vdda} -440 -150 0 0 0.2 0.2 {}
 C {capa.sym} -700 100 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -700 70 0 0 {name=l131 lab=vsyn}
 C {lab_pin.sym} -700 130 0 0 {name=l132 lab=vssa}

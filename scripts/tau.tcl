@@ -105,9 +105,6 @@ proc tau::tempco_factor {temp res} {
     variable tc1_slope
     variable tc2
     variable tnom
-    if {$res eq ""} {
-        set res typ
-    }
     if {![dict exists $sheet $res]} {
         error "unknown res corner '$res'"
     }
@@ -131,12 +128,12 @@ proc tau::main {} {
     variable baseline_from
     variable baseline_to
     variable xhigh_share
-    foreach name {SIGNOFF_DIR SIGNOFF_TEMP} {
+    foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_RES} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
         }
     }
-    set res [expr {[info exists ::env(SIGNOFF_RES)] ? $::env(SIGNOFF_RES) : ""}]
+    set res $::env(SIGNOFF_RES)
 
     set waves [waveform::read [file join $::env(SIGNOFF_DIR) tau.txt]]
     set times [waveform::column $waves time]
