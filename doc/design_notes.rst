@@ -16,14 +16,14 @@ Synapse
 
 - **Leak device had no model.** W=1, L=40 gave "could not find a valid modelname", because the kit's bins stop near L = 20 um. Long devices are series stacks of L ≤ 20 um.
 - **τ half the target.** The first leak stack gave I_ref/17.7 instead of the 64 predicted from W/L, and about 100 fF of gate capacitance sat on vsyn. The stack length and the MIM were set by simulation (tau, tt).
-- **τ depends on the pulse.** The local decay constant runs from about 45 us at the peak to 140 us late in the decay, from nonlinear gate capacitance and the charge of the stack's inner nodes and the tail nodes. The τ fit uses the 80% to 20% part of the decay, and the bench's I_g is fixed with the design, because τ moves with the pulse amplitude.
+- **τ depends on the pulse.** The local decay constant runs from about 45 us at the peak to 140 us late in the decay, from nonlinear gate capacitance and the charge of the stack's inner nodes and the tail nodes. The τ fit uses the 80% to 20% part of the decay. The tau and linearity benches first had their own bias diodes at I_g = 3 pA, while the channel ran at 8 pA, and τ read 105.4 us at tt once they shared the channel's bias generator. The MIM was re-centred at 8 pA.
 - **Edge glitch in the fit.** The output pFET's gate-drain charge swings the probe current by about 7 nA during the pulse, and the fit caught it (τ = 0.07 us). The peak search now starts 2 us after the pulse (tests/tau.test).
-- **I_tau raised to I_ref/12.4.** To meet ref_startup and wake_time, the leak became a stack of two W=2.3, L=20 pFETs (0.245 nA at tt, 0.206 nA at ss_cold) and the MIM grew to 16.2 x 16.2 um (about 0.53 pF). τ is 100.8, 135.7 and 71.2 us at tt, ss_cold and ff_hot (tau bench), inside 70 to 140 us, with a spread ratio of 1.91 against the 2.04 the plan estimated.
+- **I_tau raised to I_ref/12.4.** To meet ref_startup and wake_time, the leak became a stack of two W=2.3, L=20 pFETs (0.245 nA at tt, 0.206 nA at ss_cold) and the MIM grew to 15.7 x 15.7 um (about 0.50 pF). τ is 100.1, 137.3 and 71.6 us at tt, ss_cold and ff_hot (signoff run), inside 70 to 140 us, with a spread ratio of 1.92 against the 2.04 the plan estimated.
 - **Mean response bends (syn_linearity open).** The mean synaptic current grows as about ν^0.6 from 10 to 20 kHz. The likely cause is that the pair's split follows the nFET's κ while the output follows the pFET's, so the state of the pair reaches the output raised to a power near 1/1.5. This is inferred from the slope, not proven. The attempts so far, all at tt on the linearity bench:
 
   1. I_w = 1 uA, M = 59 (aΔt about 200): 81%. Tying the pair's bodies to the tail gave 460%, and moving the pulse switch to the top of the input path gave 74%.
   2. I_w of 0.1, 0.3, 0.5 and 0.7 uA at M = 59: 72, 28, 45 and 65%. Less saturation helps down to about aΔt = 60, below which isolated pulses lose their charge.
-  3. M = 12.4 with a 0.53 pF capacitor and I_w = 1 uA (aΔt about 40): 31%.
+  3. M = 12.4 with a 0.50 pF capacitor and I_w = 1 uA (aΔt about 40): 31% with I_g = 3 pA, and 35% at tt, 53% at ss_cold and 22% at ff_hot with the typical I_g of 8 pA (signoff run).
 
   A pair and output of one device kind needs a change of topology, which goes through review before it is built.
 
@@ -34,6 +34,12 @@ Membrane, spike generator and adaptation
 - **First interval too long with adaptation.** The DC operating point left the adaptation node near 0.4 V through leakage, and the first interval stretched to 2.7 ms. In the channel, power-down pins that node to vssa, so it starts from 0 V at every wake-up. The development deck was started with the node at 0 V to see the adaptation itself.
 - **Drain and source swapped.** Both pFETs of the adaptation's gain bias were entered with drain and source exchanged. The netlist was read before any run and the schematic corrected.
 - **Wake-up too slow at ss_cold.** wake_time read 338 us (wake, ss_cold) against 300 us. The spike generator's feedback limiter and output starving devices (W=32 and W=64 at L=5 on vbp, W=32 at L=4 on vbn) put about 600 um² of gate on the bias lines. They were made short (L = 1 um, W of 6 to 12 um), since their currents need no precision. wake_time is now 211 us (signoff run, ss_cold, with Gear integration).
+
+Benches
+-------
+
+- **Mismatch record too short.** With an 8 ms record, sample 11 of the mismatch run gave only ten output spikes after the mask (first at 1.26 ms, intervals of 0.68 ms), so its rate could not be taken and the row had no value (signoff run). The record now runs to 12 ms, and all 30 samples give a rate (1483 to 1924 Hz, σ/μ of 6.6%).
+- **CPU above the plan's budget.** The 30 mismatch samples took 31.5 CPU-minutes (`signoff sim` of the mismatch bench), about 1 CPU-minute per sample of 12 ms, twice the plan's 0.5 CPU-minute budget. The whole CI run still stays near 5 minutes on 8 cores.
 
 Sequencer, co-simulation and level shifter
 -------------------------------------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand from the kit's model files, recomputed the budgets and reported only faults they could show with a failing case. The table keeps each case, its severity, the fix and the bench or row that covers it. A second reading of the plan added case S1.
 
-Where the first cut departs from the plan's topology, the fix is given as built. The membrane, its adaptation and the refractory ramp are referred to vssa in the first cut (membrane at rest near 0 V), so the refractory ramp has the right sense for an nFET reset and is charged by the spike itself. The synapse runs at I_tau = I_ref/12.4 on 0.53 pF instead of the plan's I_ref/53 on 0.15 pF. These departures have not yet been reviewed by reviewers outside the design, and stand in the pending list until they are.
+Where the first cut departs from the plan's topology, the fix is given as built. The membrane, its adaptation and the refractory ramp are referred to vssa in the first cut (membrane at rest near 0 V), so the refractory ramp has the right sense for an nFET reset and is charged by the spike itself. The synapse runs at I_tau = I_ref/12.4 on 0.50 pF instead of the plan's I_ref/53 on 0.15 pF. These departures have not yet been reviewed by reviewers outside the design, and stand in the pending list until they are.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ Where the first cut departs from the plan's topology, the fix is given as built.
    * - R2
      - With C = 1 pF and I_w = 360 nA, aΔt is about 10 and the 1 and 2 kHz points sit 40 to 70% under the line.
      - high
-     - The plan asked for aΔt of at least 150. The first cut has I_tau = I_ref/12.4 (0.245 nA) on 0.53 pF with I_w = 1 uA, an aΔt of about 40, because ref_startup needs I_tau of at least 0.15 nA and the long stack of a large M slowed the wake-up. The mean response still bends (31% at tt): the pair follows the nFET's κ and the output the pFET's, which the DPI equations take as equal. A pair and output of one kind is a change of topology that comes back to review.
+     - The plan asked for aΔt of at least 150. The first cut has I_tau = I_ref/12.4 (0.245 nA) on 0.50 pF with I_w = 1 uA, an aΔt of about 40, because ref_startup needs I_tau of at least 0.15 nA and the long stack of a large M slowed the wake-up. The mean response still bends (35% at tt, 53% at ss_cold): the pair follows the nFET's κ and the output the pFET's, which the DPI equations take as equal. A pair and output of one kind is a change of topology that comes back to review.
      - syn_linearity at all corners (open, in the pending list)
    * - R3
      - A start-up that lets go when vbn first rises leaves vbp to fall 0.7 V on the loop current alone, about 460 us at ss_cold.

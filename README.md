@@ -25,13 +25,13 @@ Figures from `signoff run signoff/channel.toml` on the schematics (kit models, n
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Output rate, 5 kHz input, count in 10 ms | 900 Hz | 800 Hz | 900 Hz | 800 to 1200 at tt, 500 to 2000 at every corner |
-| Output rate, (N−1)/(t_N − t_1) over the same window | 1000 Hz | 817 Hz | 995 Hz | information |
+| Output rate, (N−1)/(t_N − t_1) over the same window | 999 Hz | 814 Hz | 995 Hz | information |
 | Output spikes while masked | 0 | 0 | 0 | 0 |
 | Active analog power, 5 kHz input | 23.6 nW | 18.9 nW | 29.6 nW | below 40 nW at tt |
 | Quiescent analog power, no input | 11.4 nW | | | below 15 nW at tt (stretch) |
 | Power-down current, vccd 1.62 and 1.98 V | | | 0.16 nA | below 5 nA at ff_hot |
-| Synaptic τ, resistor tempco restored | 100.8 us | 135.7 us | 71.2 us | 70 to 140 us |
-| Synaptic linearity, 1 to 20 kHz | 31% | 41% | 17% | below 10% (open) |
+| Synaptic τ, resistor tempco restored | 100.1 us | 137.3 us | 71.6 us | 70 to 140 us |
+| Synaptic linearity, 1 to 20 kHz | 35% | 53% | 22% | below 10% (open) |
 | I_tau after a supply ramp from zero | 0.244 nA | 0.206 nA | 0.297 nA | at least 0.15 nA |
 | Wake-up, release to I_tau within 5% | | 211 us | | below 300 us at ss_cold |
 | Output spikes while vdda ramps after vccd | 0 | 0 | 0 | 0 |
