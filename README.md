@@ -47,7 +47,7 @@ make sim     # netlists and sequencer build, then the channel bench at tt: outpu
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-Both commands build everything they need from source. `make test` is what `.ci/run` calls. On 2026-12-22 a run of `.ci/run` on a clean clone, on 8 cores, spent 308 s in `make test`, of which the spec check of `signoff run` took 278 s and the fault runs 25 s.
+Both commands build everything they need from source. `make test` is what `.ci/run` calls. On 2026-12-22 a run of `.ci/run` on a clean clone, on 8 cores, spent 329 s in `make test`, of which the spec check of `signoff run` took 304 s and the fault runs 22 s.
 
 The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
 
