@@ -72,188 +72,188 @@ C {lab_pin.sym} 420 -170 0 0 {name=l50 lab=vssa}
 C {lab_pin.sym} 380 -200 0 0 {name=l51 lab=vbn}
 C {lab_pin.sym} 420 -200 0 0 {name=l52 lab=vssa}
 T {diode on vbn, 16 um2 for matching} 460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -700 0 0 {name=R1 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -700 0 0 {name=R1 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -730 0 0 {name=l53 lab=vdda}
 C {lab_pin.sym} 400 -670 0 0 {name=l54 lab=rchain1}
 C {lab_pin.sym} 380 -700 0 0 {name=l55 lab=vssa}
-T {46 segments of 110 um, about 37 MOhm, sets I_ref} 440 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 -700 0 0 {name=R2 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {46 segments of 110 um, about 37 MOhm, sets I_ref. L carries xhigh_tc because ngspice drops the kit tempco} 440 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 -700 0 0 {name=R2 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -730 0 0 {name=l56 lab=rchain1}
 C {lab_pin.sym} 560 -670 0 0 {name=l57 lab=rchain2}
 C {lab_pin.sym} 540 -700 0 0 {name=l58 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -700 0 0 {name=R3 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 -700 0 0 {name=R3 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -730 0 0 {name=l59 lab=rchain2}
 C {lab_pin.sym} 720 -670 0 0 {name=l60 lab=rchain3}
 C {lab_pin.sym} 700 -700 0 0 {name=l61 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 -700 0 0 {name=R4 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 -700 0 0 {name=R4 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 -730 0 0 {name=l62 lab=rchain3}
 C {lab_pin.sym} 880 -670 0 0 {name=l63 lab=rchain4}
 C {lab_pin.sym} 860 -700 0 0 {name=l64 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 -700 0 0 {name=R5 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 -700 0 0 {name=R5 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 -730 0 0 {name=l65 lab=rchain4}
 C {lab_pin.sym} 1040 -670 0 0 {name=l66 lab=rchain5}
 C {lab_pin.sym} 1020 -700 0 0 {name=l67 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -700 0 0 {name=R6 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 -700 0 0 {name=R6 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -730 0 0 {name=l68 lab=rchain5}
 C {lab_pin.sym} 1200 -670 0 0 {name=l69 lab=rchain6}
 C {lab_pin.sym} 1180 -700 0 0 {name=l70 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1360 -700 0 0 {name=R7 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1360 -700 0 0 {name=R7 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 -730 0 0 {name=l71 lab=rchain6}
 C {lab_pin.sym} 1360 -670 0 0 {name=l72 lab=rchain7}
 C {lab_pin.sym} 1340 -700 0 0 {name=l73 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 -700 0 0 {name=R8 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1520 -700 0 0 {name=R8 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1520 -730 0 0 {name=l74 lab=rchain7}
 C {lab_pin.sym} 1520 -670 0 0 {name=l75 lab=rchain8}
 C {lab_pin.sym} 1500 -700 0 0 {name=l76 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 -700 0 0 {name=R9 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 -700 0 0 {name=R9 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 -730 0 0 {name=l77 lab=rchain8}
 C {lab_pin.sym} 1680 -670 0 0 {name=l78 lab=rchain9}
 C {lab_pin.sym} 1660 -700 0 0 {name=l79 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 -700 0 0 {name=R10 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1840 -700 0 0 {name=R10 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1840 -730 0 0 {name=l80 lab=rchain9}
 C {lab_pin.sym} 1840 -670 0 0 {name=l81 lab=rchain10}
 C {lab_pin.sym} 1820 -700 0 0 {name=l82 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 -700 0 0 {name=R11 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 -700 0 0 {name=R11 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -730 0 0 {name=l83 lab=rchain10}
 C {lab_pin.sym} 2000 -670 0 0 {name=l84 lab=rchain11}
 C {lab_pin.sym} 1980 -700 0 0 {name=l85 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 -700 0 0 {name=R12 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 -700 0 0 {name=R12 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 -730 0 0 {name=l86 lab=rchain11}
 C {lab_pin.sym} 2160 -670 0 0 {name=l87 lab=rchain12}
 C {lab_pin.sym} 2140 -700 0 0 {name=l88 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2320 -700 0 0 {name=R13 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2320 -700 0 0 {name=R13 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 -730 0 0 {name=l89 lab=rchain12}
 C {lab_pin.sym} 2320 -670 0 0 {name=l90 lab=rchain13}
 C {lab_pin.sym} 2300 -700 0 0 {name=l91 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2480 -700 0 0 {name=R14 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2480 -700 0 0 {name=R14 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2480 -730 0 0 {name=l92 lab=rchain13}
 C {lab_pin.sym} 2480 -670 0 0 {name=l93 lab=rchain14}
 C {lab_pin.sym} 2460 -700 0 0 {name=l94 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2640 -700 0 0 {name=R15 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2640 -700 0 0 {name=R15 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2640 -730 0 0 {name=l95 lab=rchain14}
 C {lab_pin.sym} 2640 -670 0 0 {name=l96 lab=rchain15}
 C {lab_pin.sym} 2620 -700 0 0 {name=l97 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 -700 0 0 {name=R16 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 -700 0 0 {name=R16 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -730 0 0 {name=l98 lab=rchain15}
 C {lab_pin.sym} 2800 -670 0 0 {name=l99 lab=rchain16}
 C {lab_pin.sym} 2780 -700 0 0 {name=l100 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2960 -700 0 0 {name=R17 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2960 -700 0 0 {name=R17 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2960 -730 0 0 {name=l101 lab=rchain16}
 C {lab_pin.sym} 2960 -670 0 0 {name=l102 lab=rchain17}
 C {lab_pin.sym} 2940 -700 0 0 {name=l103 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3120 -700 0 0 {name=R18 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3120 -700 0 0 {name=R18 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3120 -730 0 0 {name=l104 lab=rchain17}
 C {lab_pin.sym} 3120 -670 0 0 {name=l105 lab=rchain18}
 C {lab_pin.sym} 3100 -700 0 0 {name=l106 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3280 -700 0 0 {name=R19 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3280 -700 0 0 {name=R19 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3280 -730 0 0 {name=l107 lab=rchain18}
 C {lab_pin.sym} 3280 -670 0 0 {name=l108 lab=rchain19}
 C {lab_pin.sym} 3260 -700 0 0 {name=l109 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3440 -700 0 0 {name=R20 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3440 -700 0 0 {name=R20 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3440 -730 0 0 {name=l110 lab=rchain19}
 C {lab_pin.sym} 3440 -670 0 0 {name=l111 lab=rchain20}
 C {lab_pin.sym} 3420 -700 0 0 {name=l112 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 -700 0 0 {name=R21 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 -700 0 0 {name=R21 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -730 0 0 {name=l113 lab=rchain20}
 C {lab_pin.sym} 3600 -670 0 0 {name=l114 lab=rchain21}
 C {lab_pin.sym} 3580 -700 0 0 {name=l115 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3760 -700 0 0 {name=R22 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3760 -700 0 0 {name=R22 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3760 -730 0 0 {name=l116 lab=rchain21}
 C {lab_pin.sym} 3760 -670 0 0 {name=l117 lab=rchain22}
 C {lab_pin.sym} 3740 -700 0 0 {name=l118 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3920 -700 0 0 {name=R23 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3920 -700 0 0 {name=R23 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3920 -730 0 0 {name=l119 lab=rchain22}
 C {lab_pin.sym} 3920 -670 0 0 {name=l120 lab=rchain23}
 C {lab_pin.sym} 3900 -700 0 0 {name=l121 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4080 -700 0 0 {name=R24 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4080 -700 0 0 {name=R24 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4080 -730 0 0 {name=l122 lab=rchain23}
 C {lab_pin.sym} 4080 -670 0 0 {name=l123 lab=rchain24}
 C {lab_pin.sym} 4060 -700 0 0 {name=l124 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4240 -700 0 0 {name=R25 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4240 -700 0 0 {name=R25 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4240 -730 0 0 {name=l125 lab=rchain24}
 C {lab_pin.sym} 4240 -670 0 0 {name=l126 lab=rchain25}
 C {lab_pin.sym} 4220 -700 0 0 {name=l127 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4400 -700 0 0 {name=R26 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4400 -700 0 0 {name=R26 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4400 -730 0 0 {name=l128 lab=rchain25}
 C {lab_pin.sym} 4400 -670 0 0 {name=l129 lab=rchain26}
 C {lab_pin.sym} 4380 -700 0 0 {name=l130 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4560 -700 0 0 {name=R27 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4560 -700 0 0 {name=R27 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4560 -730 0 0 {name=l131 lab=rchain26}
 C {lab_pin.sym} 4560 -670 0 0 {name=l132 lab=rchain27}
 C {lab_pin.sym} 4540 -700 0 0 {name=l133 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4720 -700 0 0 {name=R28 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4720 -700 0 0 {name=R28 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4720 -730 0 0 {name=l134 lab=rchain27}
 C {lab_pin.sym} 4720 -670 0 0 {name=l135 lab=rchain28}
 C {lab_pin.sym} 4700 -700 0 0 {name=l136 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4880 -700 0 0 {name=R29 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4880 -700 0 0 {name=R29 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4880 -730 0 0 {name=l137 lab=rchain28}
 C {lab_pin.sym} 4880 -670 0 0 {name=l138 lab=rchain29}
 C {lab_pin.sym} 4860 -700 0 0 {name=l139 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5040 -700 0 0 {name=R30 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5040 -700 0 0 {name=R30 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5040 -730 0 0 {name=l140 lab=rchain29}
 C {lab_pin.sym} 5040 -670 0 0 {name=l141 lab=rchain30}
 C {lab_pin.sym} 5020 -700 0 0 {name=l142 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5200 -700 0 0 {name=R31 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5200 -700 0 0 {name=R31 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5200 -730 0 0 {name=l143 lab=rchain30}
 C {lab_pin.sym} 5200 -670 0 0 {name=l144 lab=rchain31}
 C {lab_pin.sym} 5180 -700 0 0 {name=l145 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5360 -700 0 0 {name=R32 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5360 -700 0 0 {name=R32 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5360 -730 0 0 {name=l146 lab=rchain31}
 C {lab_pin.sym} 5360 -670 0 0 {name=l147 lab=rchain32}
 C {lab_pin.sym} 5340 -700 0 0 {name=l148 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5520 -700 0 0 {name=R33 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5520 -700 0 0 {name=R33 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5520 -730 0 0 {name=l149 lab=rchain32}
 C {lab_pin.sym} 5520 -670 0 0 {name=l150 lab=rchain33}
 C {lab_pin.sym} 5500 -700 0 0 {name=l151 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5680 -700 0 0 {name=R34 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5680 -700 0 0 {name=R34 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5680 -730 0 0 {name=l152 lab=rchain33}
 C {lab_pin.sym} 5680 -670 0 0 {name=l153 lab=rchain34}
 C {lab_pin.sym} 5660 -700 0 0 {name=l154 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5840 -700 0 0 {name=R35 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 5840 -700 0 0 {name=R35 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5840 -730 0 0 {name=l155 lab=rchain34}
 C {lab_pin.sym} 5840 -670 0 0 {name=l156 lab=rchain35}
 C {lab_pin.sym} 5820 -700 0 0 {name=l157 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6000 -700 0 0 {name=R36 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6000 -700 0 0 {name=R36 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6000 -730 0 0 {name=l158 lab=rchain35}
 C {lab_pin.sym} 6000 -670 0 0 {name=l159 lab=rchain36}
 C {lab_pin.sym} 5980 -700 0 0 {name=l160 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6160 -700 0 0 {name=R37 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6160 -700 0 0 {name=R37 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6160 -730 0 0 {name=l161 lab=rchain36}
 C {lab_pin.sym} 6160 -670 0 0 {name=l162 lab=rchain37}
 C {lab_pin.sym} 6140 -700 0 0 {name=l163 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6320 -700 0 0 {name=R38 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6320 -700 0 0 {name=R38 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6320 -730 0 0 {name=l164 lab=rchain37}
 C {lab_pin.sym} 6320 -670 0 0 {name=l165 lab=rchain38}
 C {lab_pin.sym} 6300 -700 0 0 {name=l166 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6480 -700 0 0 {name=R39 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6480 -700 0 0 {name=R39 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6480 -730 0 0 {name=l167 lab=rchain38}
 C {lab_pin.sym} 6480 -670 0 0 {name=l168 lab=rchain39}
 C {lab_pin.sym} 6460 -700 0 0 {name=l169 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6640 -700 0 0 {name=R40 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6640 -700 0 0 {name=R40 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6640 -730 0 0 {name=l170 lab=rchain39}
 C {lab_pin.sym} 6640 -670 0 0 {name=l171 lab=rchain40}
 C {lab_pin.sym} 6620 -700 0 0 {name=l172 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6800 -700 0 0 {name=R41 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6800 -700 0 0 {name=R41 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6800 -730 0 0 {name=l173 lab=rchain40}
 C {lab_pin.sym} 6800 -670 0 0 {name=l174 lab=rchain41}
 C {lab_pin.sym} 6780 -700 0 0 {name=l175 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6960 -700 0 0 {name=R42 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 6960 -700 0 0 {name=R42 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6960 -730 0 0 {name=l176 lab=rchain41}
 C {lab_pin.sym} 6960 -670 0 0 {name=l177 lab=rchain42}
 C {lab_pin.sym} 6940 -700 0 0 {name=l178 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7120 -700 0 0 {name=R43 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7120 -700 0 0 {name=R43 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 7120 -730 0 0 {name=l179 lab=rchain42}
 C {lab_pin.sym} 7120 -670 0 0 {name=l180 lab=rchain43}
 C {lab_pin.sym} 7100 -700 0 0 {name=l181 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7280 -700 0 0 {name=R44 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7280 -700 0 0 {name=R44 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 7280 -730 0 0 {name=l182 lab=rchain43}
 C {lab_pin.sym} 7280 -670 0 0 {name=l183 lab=rchain44}
 C {lab_pin.sym} 7260 -700 0 0 {name=l184 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7440 -700 0 0 {name=R45 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7440 -700 0 0 {name=R45 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 7440 -730 0 0 {name=l185 lab=rchain44}
 C {lab_pin.sym} 7440 -670 0 0 {name=l186 lab=rchain45}
 C {lab_pin.sym} 7420 -700 0 0 {name=l187 lab=vssa}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7600 -700 0 0 {name=R46 L=110 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 7600 -700 0 0 {name=R46 L='110*xhigh_tc' model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 7600 -730 0 0 {name=l188 lab=rchain45}
 C {lab_pin.sym} 7600 -670 0 0 {name=l189 lab=ksource}
 C {lab_pin.sym} 7580 -700 0 0 {name=l190 lab=vssa}

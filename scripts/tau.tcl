@@ -1,20 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 namespace eval tau {
-    # Sheet resistance of res_xhigh_po in ohm/sq at each res corner, from the PDK's
-    # combined/continuous parameters_res_nom, parameters_res_high and parameters_res_low
-    # (sw_sky130_fd_pr__res_xhigh_po_rs at corner_factor = 1).
-    variable sheet [dict create typ 2000.0 high 2300.0 low 1700.0]
-
-    # Body tempco of res_xhigh_po from the resbody model in combined/continuous/models_resistors.spice.
-    variable tc1_offset -1.47e-3
-    variable tc1_slope -5e-7
-    variable tc2 2.7e-6
-    variable tnom 25.0
-
-    # Share of the reference resistance that is res_xhigh_po.
-    variable xhigh_share 1.0
-
     # Pulse onset in the deck, and the window after the decay that gives the baseline.
     # The baseline is taken while vsyn still ramps back to vdda, because the output
     # device's gate-drain charge then feeds a steady offset current into the probe.
@@ -98,42 +84,15 @@ proc tau::window {times values start rest} {
     return $window
 }
 
-# TEMPCO RESTORE
-proc tau::tempco_factor {temp res} {
-    variable sheet
-    variable tc1_offset
-    variable tc1_slope
-    variable tc2
-    variable tnom
-    if {![dict exists $sheet $res]} {
-        error "unknown res corner '$res'"
-    }
-    if {![string is double -strict $temp]} {
-        error "temperature '$temp' is no number"
-    }
-    set tc1 [expr {$tc1_offset + $tc1_slope * [dict get $sheet $res]}]
-    set delta [expr {$temp - $tnom}]
-    return [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
-}
-
-proc tau::restore {tau_sim temp res share} {
-    set factor [tempco_factor $temp $res]
-    return [expr {$tau_sim * (1.0 - $share + $share * $factor)}]
-}
-
 # MAIN
 proc tau::main {} {
     variable pulse_time
     variable settle
     variable baseline_from
     variable baseline_to
-    variable xhigh_share
-    foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_RES} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
     }
-    set res $::env(SIGNOFF_RES)
 
     set waves [waveform::read [file join $::env(SIGNOFF_DIR) tau.txt]]
     set times [waveform::column $waves time]
@@ -144,8 +103,7 @@ proc tau::main {} {
     lassign [window $times $current [expr {$pulse_time + $settle}] $rest] from to
     set tau_sim [fit $times $above $from $to]
 
-    waveform::figure tau_sim_us [expr {1e6 * $tau_sim}]
-    waveform::figure tau_us [expr {1e6 * [restore $tau_sim $::env(SIGNOFF_TEMP) $res $xhigh_share]}]
+    waveform::figure tau_us [expr {1e6 * $tau_sim}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

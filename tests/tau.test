@@ -65,31 +65,4 @@ test read-garbled {a garbled record fails} -body {
     fit_record [makeFile "time i(vprobe)\n0 1e-12\n1e-3 abc\n2e-3 1e-12\n" garbled.txt]
 } -returnCodes error -match glob -result {*no number*}
 
-# TEMPCO RESTORE
-# Hand values: at 0 C with res high, tc1 = -2.62e-3, so the factor is 1 + 0.0655 + 0.0016875.
-# At 70 C with res low, tc1 = -2.32e-3, so it is 1 - 0.1044 + 0.0054675.
-test tempco-cold {0 C at res high} -body {
-    format %.7f [tau::tempco_factor 0 high]
-} -result {1.0671875}
-
-test tempco-hot {70 C at res low} -body {
-    format %.7f [tau::tempco_factor 70 low]
-} -result {0.9010675}
-
-test tempco-nominal {25 C leaves tau alone} -body {
-    format %.7f [tau::tempco_factor 25 typ]
-} -result {1.0000000}
-
-test restore-share {only the xhigh_po share of R is corrected} -body {
-    list [format %.4f [tau::restore 100.0 0 high 1.0]] [format %.4f [tau::restore 100.0 0 high 0.7]]
-} -result {106.7188 104.7031}
-
-test tempco-unknown {an unknown res corner fails} -body {
-    tau::tempco_factor 27 nokit
-} -returnCodes error -match glob -result {*unknown res corner*}
-
-test tempco-garbled {a temperature that is no number fails} -body {
-    tau::tempco_factor hot typ
-} -returnCodes error -match glob -result {*no number*}
-
 cleanupTests
