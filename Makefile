@@ -2,12 +2,14 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl sim test check signoff clean
+.PHONY: all netlists rtl layout sim test check signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -19,6 +21,18 @@ build/netlists/%.spice: cells/%.sch | build/netlists
 
 build/netlists:
 	mkdir -p $@
+
+# LAYOUT
+# Each script writes its cell, the kit's device subcells and a GDS copy into build/layout.
+# Magic exits 0 when a script fails, so the log and the outputs are checked instead.
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@! grep -q '^Error parsing' build/layout/$*.log
+	@test -s $@ && test -s build/layout/$*.gds
 
 # LOGIC
 rtl: build/rtl/wake_sequencer.vvp

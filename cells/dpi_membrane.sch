@@ -93,11 +93,3 @@ C {lab_pin.sym} 520 420 0 0 {name=l45 lab=vssa}
 C {lab_pin.sym} 520 390 0 0 {name=l46 lab=vssa}
 T {refractory reset, driven by the ramp itself; must beat the spike feedback (about 20 nA)} 540 370 0 0 0.2 0.2 {}
 
-T {WIRE LOADS} 500 500 0 0 0.3 0.3 {}
-C {capa.sym} 500 590 0 0 {name=Cw1 value=5f m=1}
-C {lab_pin.sym} 500 560 0 0 {name=l47 lab=vmem}
-C {lab_pin.sym} 500 620 0 0 {name=l48 lab=vssa}
-C {capa.sym} 650 590 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 650 560 0 0 {name=l49 lab=isyn}
-C {lab_pin.sym} 650 620 0 0 {name=l50 lab=vssa}
-T {estimates until drawn} 700 580 0 0 0.2 0.2 {}

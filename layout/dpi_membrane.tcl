@@ -1,0 +1,354 @@
+# Run from the project root:
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dpi_membrane.tcl
+# Coordinates are in um, origin at the lower left of the cell.
+
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+cellname rename (UNNAMED) dpi_membrane
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Wires are centred on their track.
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Contact centred on the point, with metal pads that meet the enclosure rules on every side.
+proc via {type x y} {
+    set cut [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
+    set pads [dict get {mcon {metal1 0.29} via1 {metal1 0.32 metal2 0.32} \
+        via2 {metal2 0.37 metal3 0.37} via3 {metal3 0.38 metal4 0.38}} $type]
+    foreach {layer size} $pads {
+        set half [expr {$size / 2.0}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    set half [expr {$cut / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+# DEVICES
+# One kit transistor with no guard ring, its lower left corner at (x, y). The result gives
+# the centres of its metal strips: source or drain at left and right, gate at top and bottom.
+proc place {name type x y w l} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 guard 0
+    if {$type eq "pfet"} {
+        lassign {0.47 0.5 0.32} margin_x margin_y gate_offset
+    } else {
+        lassign {0.29 0.44 0.275} margin_x margin_y gate_offset
+    }
+    set cx [expr {$x + $l / 2.0 + $margin_x}]
+    set cy [expr {$y + $w / 2.0 + $margin_y}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    set gate [expr {$w / 2.0 + $gate_offset}]
+    return [dict create cx $cx cy $cy w $w l $l \
+        left [expr {$cx - $strip}] right [expr {$cx + $strip}] \
+        top [expr {$cy + $gate}] bottom [expr {$cy - $gate}]]
+}
+
+# Gate strip joined in metal 1 to the source or drain strip on one side.
+proc tie_gate {device side end} {
+    dict with device {
+        set x [set $side]
+        set y [set $end]
+        set gate_end [expr {$side eq "left" ? $cx - $l / 2.0 + 0.02 : $cx + $l / 2.0 - 0.02}]
+    }
+    rect metal1 [expr {min($x - 0.115, $gate_end)}] [expr {$y - 0.115}] [expr {max($x + 0.115, $gate_end)}] [expr {$y + 0.115}]
+    vwire metal1 $x $cy $y 0.23
+}
+
+# Strip of one device joined to a vertical metal 1 wire at x.
+proc strap {device side x} {
+    set strip [dict get $device $side]
+    set y [dict get $device cy]
+    hwire metal1 $y $strip $x 0.23
+}
+
+# Tap rings drawn by the kit's own guard-ring routine on the box as centre line.
+proc substrate_ring {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::subconn_guard_draw
+}
+
+proc well_ring {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::nwell_draw
+}
+
+# Metal 1 over one side of a ring, with a contact to the ring at each listed height.
+proc ring_tap {x heights} {
+    vwire metal1 $x [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
+    foreach y $heights {
+        via mcon $x $y
+    }
+}
+
+# TRACKS
+# Vertical metal 1 trunks at the left edge, horizontal metal 2 tracks over the devices.
+set trunk_vgain 0.5
+set trunk_vmem 1.2
+set trunk_vssa 1.9
+set ring_left 2.8
+set device_left 3.4
+
+# LEAK, GAIN DIODE AND SWITCHES
+# Rows of the leak stack from the bottom: dummy, Mleak1, Mleak2, dummy. Dummies are
+# shorted to vssa, so LVS drops them.
+set gd [place Mgd nfet $device_left 1.2 4 4]
+set leak_x 8.98
+set leak {}
+foreach row {0 1 2 3} name {Dleak0 Mleak1 Mleak2 Dleak1} {
+    lappend leak [place $name nfet $leak_x [expr {1.2 + 2.0 * $row}] 0.5 17.5]
+}
+set switch_x 28.46
+set rst [place Mrst nfet $switch_x 1.2 0.5 2]
+set bias [place Mbias nfet $switch_x 3.2 0.5 2]
+set pd [place Mpd nfet $switch_x 5.2 0.5 2]
+set refr [place Mrefr nfet $switch_x 7.0 1 1]
+substrate_ring $ring_left 0.6 31.64 9.48
+
+# Mgd: gate and drain on vgain at its left strip
+tie_gate $gd left top
+hwire metal2 2.89 $trunk_vgain [dict get $gd left]
+via via1 $trunk_vgain 2.89
+via via1 [dict get $gd left] 2.89
+
+# dummies, vssa tracks and the ring
+foreach row {0 3} end {bottom top} {
+    set dummy [lindex $leak $row]
+    tie_gate $dummy left $end
+    set y [dict get $dummy cy]
+    hwire metal2 $y $trunk_vssa [dict get $dummy right]
+    via via1 $trunk_vssa $y
+    via via1 [dict get $dummy left] $y
+    via via1 [dict get $dummy right] $y
+}
+via via1 [dict get $gd right] [dict get [lindex $leak 0] cy]
+set leak1 [lindex $leak 1]
+set leak2 [lindex $leak 2]
+hwire metal2 [dict get $leak2 cy] $trunk_vssa [dict get $leak2 left]
+via via1 $trunk_vssa [dict get $leak2 cy]
+via via1 [dict get $leak2 left] [dict get $leak2 cy]
+set vssa_tracks [lmap device [lreplace $leak 1 1] {dict get $device cy}]
+ring_tap $ring_left $vssa_tracks
+foreach y $vssa_tracks {
+    via via1 $ring_left $y
+}
+
+# Mleak1 drain on the vmem track, which runs on to the switches
+set vmem_switches 28.1
+hwire metal2 [dict get $leak1 cy] $trunk_vmem $vmem_switches
+via via1 $trunk_vmem [dict get $leak1 cy]
+via via1 [dict get $leak1 left] [dict get $leak1 cy]
+
+# leak_mid at the right end
+set leak_mid 27.55
+strap $leak1 right $leak_mid
+strap $leak2 right $leak_mid
+vwire metal1 $leak_mid [dict get $leak1 cy] [dict get $leak2 cy]
+
+# vbn gates, joined between the two halves
+set vbn_track [expr {([dict get $leak1 cy] + [dict get $leak2 cy]) / 2.0}]
+set middle [dict get $leak1 cx]
+rect metal1 [expr {$middle - 0.3}] [expr {[dict get $leak1 top] - 0.115}] [expr {$middle + 0.3}] [expr {[dict get $leak2 bottom] + 0.115}]
+hwire metal2 $vbn_track 0 $middle
+via via1 $middle $vbn_track
+
+# switches: drains to vmem, sources to the ring on the right, gates to the right edge
+set ring_right 31.64
+set right_edge 32.86
+vwire metal1 $vmem_switches [dict get $rst cy] [dict get $refr cy]
+via via1 $vmem_switches [dict get $leak1 cy]
+set switch_sources {}
+foreach switch [list $rst $bias $pd $refr] {
+    strap $switch left $vmem_switches
+    strap $switch right $ring_right
+    lappend switch_sources [dict get $switch cy]
+}
+ring_tap $ring_right $switch_sources
+
+set gate_tracks {}
+foreach switch [list $rst $bias $pd] {
+    set x [expr {[dict get $switch cx] + 0.5}]
+    set y [dict get $switch top]
+    via via1 $x $y
+    hwire metal2 $y $x $right_edge
+    lappend gate_tracks $y
+}
+set x [dict get $refr cx]
+set y [dict get $refr top]
+via via1 $x $y
+hwire metal2 $y $x $right_edge
+lappend gate_tracks $y
+
+# GAIN BIAS STACK
+# Rows from the bottom: dummy, Mgb1, Mgb2, dummy, in a well on vdda. Mgb1 has its source
+# on the left and Mgb2 its drain, so gain_mid joins them on the right.
+set gb {}
+foreach row {0 1 2 3} name {Dgb0 Mgb1 Mgb2 Dgb1} {
+    lappend gb [place $name pfet $device_left [expr {11.2 + 2.4 * $row}] 1 17]
+}
+well_ring $ring_left 10.6 21.94 21.0
+set gb1 [lindex $gb 1]
+set gb2 [lindex $gb 2]
+
+# vdda: dummies, Mgb1 source and the ring
+foreach row {0 3} end {bottom top} {
+    set dummy [lindex $gb $row]
+    tie_gate $dummy left $end
+    set y [dict get $dummy cy]
+    hwire metal2 $y $ring_left [dict get $dummy right]
+    via via1 [dict get $dummy left] $y
+    via via1 [dict get $dummy right] $y
+}
+hwire metal2 [dict get $gb1 cy] 0 [dict get $gb1 left]
+via via1 [dict get $gb1 left] [dict get $gb1 cy]
+set vdda_tracks [lmap device [lreplace $gb 2 2] {dict get $device cy}]
+ring_tap $ring_left $vdda_tracks
+foreach y $vdda_tracks {
+    via via1 $ring_left $y
+}
+
+# vgain from the Mgb2 drain
+hwire metal2 [dict get $gb2 cy] $trunk_vgain [dict get $gb2 left]
+via via1 $trunk_vgain [dict get $gb2 cy]
+via via1 [dict get $gb2 left] [dict get $gb2 cy]
+
+# gain_mid
+set gain_mid 21.45
+strap $gb1 right $gain_mid
+strap $gb2 right $gain_mid
+vwire metal1 $gain_mid [dict get $gb1 cy] [dict get $gb2 cy]
+
+# vbp gates
+set vbp_track [expr {([dict get $gb1 cy] + [dict get $gb2 cy]) / 2.0}]
+set middle [dict get $gb1 cx]
+rect metal1 [expr {$middle - 0.3}] [expr {[dict get $gb1 top] - 0.115}] [expr {$middle + 0.3}] [expr {[dict get $gb2 bottom] + 0.115}]
+hwire metal2 $vbp_track 0 $middle
+via via1 $middle $vbp_track
+
+# DIFFERENTIAL PAIR
+# Min (A) and Mgain (B) split into two W=4 halves each, cross-coupled in two rows with a
+# dummy at each end, in a well on isyn. Every half has its source (isyn) on the left.
+set pattern {{D A B D} {D B A D}}
+set pair_tracks {}
+set pair_vssa {}
+set pair_vgain {}
+foreach row {0 1} {
+    set units {}
+    foreach column {0 1 2 3} {
+        set role [lindex $pattern $row $column]
+        lappend units [list $role [place ${role}pair_${row}_${column} pfet \
+            [expr {$device_left + 6.2 * $column}] [expr {23.6 + 5.6 * $row}] 4 5]]
+    }
+    set unit [lindex $units 0 1]
+    set cy [dict get $unit cy]
+    set isyn [expr {$cy + 1.0}]
+    set vssa [expr {$cy - 1.0}]
+    set vgain [dict get $unit top]
+    set vmem [dict get $unit bottom]
+    set right [dict get [lindex $units end 1] right]
+    hwire metal2 $isyn 0 $right
+    hwire metal2 $vssa $trunk_vssa $right
+    hwire metal2 $vgain $trunk_vgain $right
+    hwire metal2 $vmem $trunk_vmem $right
+    via via1 $trunk_vssa $vssa
+    via via1 $trunk_vgain $vgain
+    via via1 $trunk_vmem $vmem
+    via via1 $ring_left $isyn
+    lappend pair_tracks $isyn
+    lappend pair_vssa $vssa
+    lappend pair_vgain $vgain
+
+    foreach entry $units {
+        lassign $entry role unit
+        via via1 [dict get $unit left] $isyn
+        switch $role {
+            A {
+                tie_gate $unit right bottom
+                via via1 [dict get $unit cx] $vmem
+            }
+            B {
+                via via1 [dict get $unit right] $vssa
+                via via1 [dict get $unit cx] $vgain
+            }
+            D {
+                tie_gate $unit left bottom
+                via via1 [dict get $unit right] $isyn
+            }
+        }
+    }
+}
+well_ring $ring_left 23.0 28.54 34.8
+ring_tap $ring_left $pair_tracks
+
+# CAPACITOR
+# 1.9 pF MIM over the devices: vmem on the top plate, vssa on the bottom plate.
+set cap_x 0
+set cap_y 2.0
+box ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cmem w 31 l 31 wmax 31 lmax 31
+
+# The bottom plate is reached through a metal 3 tab below it, clear of the capacitor layer.
+set plate_bottom $cap_y
+rect metal3 1.45 1.0 2.35 [expr {$plate_bottom + 0.1}]
+via via2 $trunk_vssa 1.4
+via via1 $trunk_vssa 1.4
+vwire metal1 $trunk_vssa 1.4 [lindex $pair_vssa end]
+
+# The top plate leaves over the top edge in metal 4 to a metal 3 island, which must keep
+# 1.2 um from the bottom plate and 1.34 um from the capacitor layer.
+set plate_top [expr {$cap_y + 31.4}]
+set island [expr {$plate_top + 1.6}]
+rect metal4 0.8 [expr {$plate_top - 0.6}] 1.6 [expr {$island + 0.3}]
+rect metal3 0.8 [expr {$island - 0.3}] 1.6 [expr {$island + 0.3}]
+via via3 1.2 $island
+via via2 1.2 $island
+via via1 $trunk_vmem $island
+vwire metal1 $trunk_vmem [dict get $leak1 cy] $island
+
+# vgain trunk
+vwire metal1 $trunk_vgain 2.89 [lindex $pair_vgain end]
+
+# PORTS
+# In the order of the schematic's subcircuit.
+set ports [list \
+    vdda metal2 [list 0 [expr {[dict get $gb1 cy] - 0.15}] 0.3 [expr {[dict get $gb1 cy] + 0.15}]] \
+    vssa metal1 [list 1.75 1.25 2.05 1.55] \
+    vbp metal2 [list 0 [expr {$vbp_track - 0.15}] 0.3 [expr {$vbp_track + 0.15}]] \
+    vbn metal2 [list 0 [expr {$vbn_track - 0.15}] 0.3 [expr {$vbn_track + 0.15}]] \
+    isyn metal2 [list 0 [expr {[lindex $pair_tracks 0] - 0.15}] 0.3 [expr {[lindex $pair_tracks 0] + 0.15}]] \
+    vmem metal1 [list 1.05 [expr {$island - 0.15}] 1.35 [expr {$island + 0.15}]] \
+    rst_a metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 0] - 0.15}] $right_edge [expr {[lindex $gate_tracks 0] + 0.15}]] \
+    pd_a metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 2] - 0.15}] $right_edge [expr {[lindex $gate_tracks 2] + 0.15}]] \
+    bias_ok_n metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 1] - 0.15}] $right_edge [expr {[lindex $gate_tracks 1] + 0.15}]] \
+    refr metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 3] - 0.15}] $right_edge [expr {[lindex $gate_tracks 3] + 0.15}]]]
+set index 1
+foreach {name layer area} $ports {
+    pin $name $layer {*}$area $index
+    incr index
+}
+
+# SAVE
+select top cell
+writeall force
+gds write dpi_membrane.gds
+quit -noprompt
