@@ -2,17 +2,18 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+FIXTURES := build/subckt/beta_reference.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout sim test check signoff clean
+.PHONY: all netlists rtl layout pictures sim test check signoff clean
 
 all: netlists rtl layout
 
 # SCHEMATICS
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(FIXTURES)
 
 build/netlists/%.spice: cells/%.sch | build/netlists
 	@mkdir -p $(HOME)/.xschem
@@ -21,6 +22,12 @@ build/netlists/%.spice: cells/%.sch | build/netlists
 
 build/netlists:
 	mkdir -p $@
+
+# Cells that a drawn block's bench uses only as its fixture, netlisted as subcircuits for .include.
+build/subckt/%.spice: cells/%.sch
+	@mkdir -p $(HOME)/.xschem build/subckt
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/subckt -N $*.spice $<
+	@grep -q '^\.subckt $*' $@
 
 # LAYOUT
 # Each script writes its cell, the kit's device subcells and a GDS copy into build/layout.
@@ -33,6 +40,12 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@! grep -q '^Error parsing' build/layout/$*.log
 	@test -s $@ && test -s build/layout/$*.gds
+
+# The picture is committed and must be remade after a layout change.
+pictures: doc/dpi_membrane_layout.png
+
+doc/%_layout.png: build/layout/%.mag scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $@ 900
 
 # LOGIC
 rtl: build/rtl/wake_sequencer.vvp

@@ -9,6 +9,8 @@ Vdda_supply vdda_supply 0 {vdd}
 Vprobe_vdda vdda_supply vdda 0
 
 * REFERENCE
+* The bench's own bias source, simulated from its schematic.
+.include $ROOT/build/subckt/beta_reference.spice
 Xref vdda 0 0 vdda vbp vbn bias_ok bias_ok_n beta_reference
 
 * INPUT
