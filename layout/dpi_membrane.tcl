@@ -1,7 +1,3 @@
-# Run from the project root:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dpi_membrane.tcl
-# Coordinates are in um, origin at the lower left of the cell.
-
 file mkdir build/layout
 cd build/layout
 drc off
@@ -9,6 +5,7 @@ snap internal
 cellname rename (UNNAMED) dpi_membrane
 
 # DRAWING HELPERS
+# Coordinates are in um from the lower left corner of the cell.
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -38,8 +35,9 @@ proc via {type x y} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+# Port label on a 0.3 um square of existing metal, centred on the point.
+proc pin {name layer x y index} {
+    box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
     label $name c $layer
     port make $index
 }
@@ -47,6 +45,7 @@ proc pin {name layer x1 y1 x2 y2 index} {
 # DEVICES
 # One kit transistor with no guard ring, its lower left corner at (x, y). The result gives
 # the centres of its metal strips: source or drain at left and right, gate at top and bottom.
+# The margins and offsets are those of the generator's drawing, which the DRC run confirms.
 proc place {name type x y w l} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 guard 0
@@ -186,18 +185,13 @@ foreach switch [list $rst $bias $pd $refr] {
 ring_tap $ring_right $switch_sources
 
 set gate_tracks {}
-foreach switch [list $rst $bias $pd] {
-    set x [expr {[dict get $switch cx] + 0.5}]
+foreach switch [list $rst $bias $pd $refr] name {rst_a bias_ok_n pd_a refr} {
+    set x [expr {[dict get $switch cx] + [dict get $switch l] / 2.0 - 0.5}]
     set y [dict get $switch top]
     via via1 $x $y
     hwire metal2 $y $x $right_edge
-    lappend gate_tracks $y
+    dict set gate_tracks $name $y
 }
-set x [dict get $refr cx]
-set y [dict get $refr top]
-via via1 $x $y
-hwire metal2 $y $x $right_edge
-lappend gate_tracks $y
 
 # GAIN BIAS STACK
 # Rows from the bottom: dummy, Mgb1, Mgb2, dummy, in a well on vdda. Mgb1 has its source
@@ -330,20 +324,21 @@ vwire metal1 $trunk_vgain 2.89 [lindex $pair_vgain end]
 
 # PORTS
 # In the order of the schematic's subcircuit.
+set edge [expr {$right_edge - 0.15}]
 set ports [list \
-    vdda metal2 [list 0 [expr {[dict get $gb1 cy] - 0.15}] 0.3 [expr {[dict get $gb1 cy] + 0.15}]] \
-    vssa metal1 [list 1.75 1.25 2.05 1.55] \
-    vbp metal2 [list 0 [expr {$vbp_track - 0.15}] 0.3 [expr {$vbp_track + 0.15}]] \
-    vbn metal2 [list 0 [expr {$vbn_track - 0.15}] 0.3 [expr {$vbn_track + 0.15}]] \
-    isyn metal2 [list 0 [expr {[lindex $pair_tracks 0] - 0.15}] 0.3 [expr {[lindex $pair_tracks 0] + 0.15}]] \
-    vmem metal1 [list 1.05 [expr {$island - 0.15}] 1.35 [expr {$island + 0.15}]] \
-    rst_a metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 0] - 0.15}] $right_edge [expr {[lindex $gate_tracks 0] + 0.15}]] \
-    pd_a metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 2] - 0.15}] $right_edge [expr {[lindex $gate_tracks 2] + 0.15}]] \
-    bias_ok_n metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 1] - 0.15}] $right_edge [expr {[lindex $gate_tracks 1] + 0.15}]] \
-    refr metal2 [list [expr {$right_edge - 0.3}] [expr {[lindex $gate_tracks 3] - 0.15}] $right_edge [expr {[lindex $gate_tracks 3] + 0.15}]]]
+    vdda metal2 0.15 [dict get $gb1 cy] \
+    vssa metal1 $trunk_vssa 1.4 \
+    vbp metal2 0.15 $vbp_track \
+    vbn metal2 0.15 $vbn_track \
+    isyn metal2 0.15 [lindex $pair_tracks 0] \
+    vmem metal1 $trunk_vmem $island \
+    rst_a metal2 $edge [dict get $gate_tracks rst_a] \
+    pd_a metal2 $edge [dict get $gate_tracks pd_a] \
+    bias_ok_n metal2 $edge [dict get $gate_tracks bias_ok_n] \
+    refr metal2 $edge [dict get $gate_tracks refr]]
 set index 1
-foreach {name layer area} $ports {
-    pin $name $layer {*}$area $index
+foreach {name layer x y} $ports {
+    pin $name $layer $x $y $index
     incr index
 }
 
