@@ -22,10 +22,10 @@ C {lab_pin.sym} -20 -300 0 0 {name=l1002 lab=spike}
 C {lab_pin.sym} 20 -270 0 0 {name=l1003 lab=refr}
 C {lab_pin.sym} 20 -300 0 0 {name=l1004 lab=vssa}
 T {source follower charges refr to about 1.2 V during the spike} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=Crefr W=6 L=6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=Crefr W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l1005 lab=refr}
 C {lab_pin.sym} 0 -120 0 0 {name=l1006 lab=vssa}
-T {76 fF; discharged from about 1.2 V at 0.85 nA, a ramp of about 110 us} 60 -170 0 0 0.2 0.2 {}
+T {about 115 fF; the ramp from 1.2 V at 0.85 nA holds the membrane about 130 us} 60 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=Mrd L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l1007 lab=refr}
 C {lab_pin.sym} 480 -300 0 0 {name=l1008 lab=vbn}
@@ -39,13 +39,13 @@ C {lab_pin.sym} 520 -120 0 0 {name=l1013 lab=vssa}
 C {lab_pin.sym} 520 -150 0 0 {name=l1014 lab=vssa}
 T {pins refr in power-down} 560 -170 0 0 0.2 0.2 {}
 T {WEIGHT} 1000 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=Mwd L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=Mwd L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l1015 lab=vdda}
 C {lab_pin.sym} 980 -300 0 0 {name=l1016 lab=weight}
 C {lab_pin.sym} 1020 -270 0 0 {name=l1017 lab=weight}
 C {lab_pin.sym} 1020 -300 0 0 {name=l1018 lab=vdda}
-T {diode of the weight mirror, only on during a spike} 1060 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=Mwm L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {small gate, so the mirror turns on within a few us of the weight window} 1060 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=Mwm L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 0 {name=l1019 lab=vdda}
 C {lab_pin.sym} 980 -150 0 0 {name=l1020 lab=weight}
 C {lab_pin.sym} 1020 -120 0 0 {name=l1021 lab=tail}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l1024 lab=pd_b}
 C {lab_pin.sym} 1520 -270 0 0 {name=l1025 lab=weight_1}
 C {lab_pin.sym} 1520 -300 0 0 {name=l1026 lab=vssa}
 T {cuts the input in power-down} 1560 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -150 0 0 {name=Mwsp L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -150 0 0 {name=Mwsp L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 0 {name=l1027 lab=weight_1}
-C {lab_pin.sym} 1480 -150 0 0 {name=l1028 lab=spike}
+C {lab_pin.sym} 1480 -150 0 0 {name=l1028 lab=refr}
 C {lab_pin.sym} 1520 -120 0 0 {name=l1029 lab=weight_2}
 C {lab_pin.sym} 1520 -150 0 0 {name=l1030 lab=vssa}
-T {spike switch} 1560 -170 0 0 0.2 0.2 {}
+T {refr gates the weight for most of its ramp, so the charge a spike follows t_refr and not the output pulse, whose width moves with i_th. Narrow to load refr lightly} 1560 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mw L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l1031 lab=weight_2}
 C {lab_pin.sym} 1480 0 0 0 {name=l1032 lab=vb_adw}
@@ -94,19 +94,19 @@ C {lab_pin.sym} 480 250 0 0 {name=l1048 lab=vbp}
 C {lab_pin.sym} 520 280 0 0 {name=l1049 lab=vgain}
 C {lab_pin.sym} 520 250 0 0 {name=l1050 lab=vdda}
 T {kit bins stop at L = 20 um} 560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mgd L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mgd L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l1051 lab=vgain}
 C {lab_pin.sym} 480 400 0 0 {name=l1052 lab=vgain}
 C {lab_pin.sym} 520 430 0 0 {name=l1053 lab=vssa}
 C {lab_pin.sym} 520 400 0 0 {name=l1054 lab=vssa}
-T {gain diode, same geometry as the output device} 560 380 0 0 0.2 0.2 {}
+T {gain diode, 8 times the output device, so the output knee is I_gain/8 and the node rises less before I_adapt grows} 560 380 0 0 0.2 0.2 {}
 T {LEAK, CAPACITOR AND OUTPUT} 1000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=Mal1 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l1055 lab=vadapt}
 C {lab_pin.sym} 980 100 0 0 {name=l1056 lab=vbn}
 C {lab_pin.sym} 1020 130 0 0 {name=l1057 lab=leak_1}
 C {lab_pin.sym} 1020 100 0 0 {name=l1058 lab=vssa}
-T {three in series give about 39 pA (I_ref/76 at tt); with 1 pF, C U_T/(kappa I) is about 1 ms} 1060 80 0 0 0.2 0.2 {}
+T {four in series give about 30 pA (I_ref/97 at tt); tau of I_adapt 1.4 to 2 ms over the corners} 1060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mal2 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l1059 lab=leak_1}
 C {lab_pin.sym} 980 250 0 0 {name=l1060 lab=vbn}
@@ -115,12 +115,17 @@ C {lab_pin.sym} 1020 250 0 0 {name=l1062 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=Mal3 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l1063 lab=leak_2}
 C {lab_pin.sym} 980 400 0 0 {name=l1064 lab=vbn}
-C {lab_pin.sym} 1020 430 0 0 {name=l1065 lab=vssa}
+C {lab_pin.sym} 1020 430 0 0 {name=l1065 lab=leak_3}
 C {lab_pin.sym} 1020 400 0 0 {name=l1066 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=Cadapt W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=Mal4 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 520 0 0 {name=l1083 lab=leak_3}
+C {lab_pin.sym} 980 550 0 0 {name=l1084 lab=vbn}
+C {lab_pin.sym} 1020 580 0 0 {name=l1085 lab=vssa}
+C {lab_pin.sym} 1020 550 0 0 {name=l1086 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=Cadapt W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 220 0 0 {name=l1067 lab=vadapt}
 C {lab_pin.sym} 1500 280 0 0 {name=l1068 lab=vssa}
-T {1 pF, top plate on vadapt} 1560 230 0 0 0.2 0.2 {}
+T {1.25 pF, top plate on vadapt} 1560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=Mapd L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l1069 lab=vadapt}
 C {lab_pin.sym} 1480 400 0 0 {name=l1070 lab=pd_a}
