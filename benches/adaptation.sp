@@ -33,12 +33,19 @@ Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
 * Gear integration, because the trapezoidal rule overshoots refr by up to 0.4 V on the
 * spike edge, which moves the refractory time and the adaptation charge from spike to spike.
 .option method=gear
+
+* The weighted record is long enough for eleven spikes at ss_cold, where the eleventh comes
+* near 16.8 ms. At tt it comes near 14.4 ms.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(spike_out) v(xadapt.vadapt) v(vb_adw)
+
+* TYPICAL WEIGHT
 tran 1u 18m 0 5u
 wrdata adaptation_on.txt v(spike_out) v(xadapt.vadapt) v(vb_adw)
+
+* WEIGHT AT ZERO
 alterparam i_adw=0
 reset
 tran 1u 14m 0 5u
