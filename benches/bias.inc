@@ -10,4 +10,4 @@ Xbias_th vb_th vb_th vdda_supply vdda_supply sky130_fd_pr__pfet_01v8 L=5 W=8 nf=
 Ibias_th vb_th 0 {i_th}
 Xbias_adw vb_adw vb_adw 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ibias_adw bias_supply vb_adw {i_adw}
-.param i_w=1u i_g=8p i_th=0.3n i_adw=2.5n
+.param i_w=1.5u i_g=48p i_th=0.3n i_adw=2.5n

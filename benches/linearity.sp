@@ -20,40 +20,45 @@ Rspike drive spike_in 10k
 * SYNAPSE AND RESTING MEMBRANE
 Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon dpi_synapse
 Vprobe isyn mem_in 0
+Vprobe_itau itau_mon 0 0
 Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane
+
+* The default gmin of 1e-12 S puts about 1 pA on each node against a bias of tens of pA,
+* so it is set well under the kit's junction leakage.
+.option gmin=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vprobe)
+save i(vprobe) v(vb_g) i(vprobe_itau) @ibias_g[current] @ibias_w[current]
 
 * 1 KHZ
 tran 0.5u 3.4m
-wrdata rate_1000.txt i(vprobe)
+wrdata rate_1000.txt i(vprobe) v(vb_g) i(vprobe_itau) @ibias_g[current] @ibias_w[current]
 
 * 2 KHZ
 alterparam period=500u
 reset
 tran 0.5u 3.4m
-wrdata rate_2000.txt i(vprobe)
+wrdata rate_2000.txt i(vprobe) v(vb_g) i(vprobe_itau) @ibias_g[current] @ibias_w[current]
 
 * 5 KHZ
 alterparam period=200u
 reset
 tran 0.5u 3.4m
-wrdata rate_5000.txt i(vprobe)
+wrdata rate_5000.txt i(vprobe) v(vb_g) i(vprobe_itau) @ibias_g[current] @ibias_w[current]
 
 * 10 KHZ
 alterparam period=100u
 reset
 tran 0.5u 3.4m
-wrdata rate_10000.txt i(vprobe)
+wrdata rate_10000.txt i(vprobe) v(vb_g) i(vprobe_itau) @ibias_g[current] @ibias_w[current]
 
 * 20 KHZ
 alterparam period=50u
 reset
 tran 0.5u 3.4m
-wrdata rate_20000.txt i(vprobe)
+wrdata rate_20000.txt i(vprobe) v(vb_g) i(vprobe_itau) @ibias_g[current] @ibias_w[current]
 
 .endc
 .end

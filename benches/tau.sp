@@ -18,13 +18,18 @@ Rspike drive spike_in 10k
 * SYNAPSE AND RESTING MEMBRANE
 Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon dpi_synapse
 Vprobe isyn mem_in 0
+Vprobe_itau itau_mon 0 0
 Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane
+
+* The default gmin of 1e-12 S puts about 1 pA on each node against a bias of tens of pA,
+* so it is set well under the kit's junction leakage.
+.option gmin=1e-15
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vprobe)
+save i(vprobe) v(vb_g)
 tran 0.5u 1.5m
-wrdata tau.txt i(vprobe)
+wrdata tau.txt i(vprobe) v(vb_g)
 .endc
 .end

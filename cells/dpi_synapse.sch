@@ -4,99 +4,155 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -600 -360 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -600 -320 0 0 {name=p3 lab=spike_in}
-C {ipin.sym} -600 -280 0 0 {name=p4 lab=vb_w}
-C {ipin.sym} -600 -240 0 0 {name=p5 lab=vb_g}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=pd_b}
-C {ipin.sym} -600 -120 0 0 {name=p8 lab=rst_b}
-C {opin.sym} -600 -80 0 0 {name=p9 lab=isyn}
-C {opin.sym} -600 -40 0 0 {name=p10 lab=itau_mon}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l1 lab=n1}
-C {lab_pin.sym} 20 230 0 0 {name=l2 lab=vssa}
-C {lab_pin.sym} -20 200 0 0 {name=l3 lab=spike_in}
-C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vssa}
-T {pulse switch} 60 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 90 0 0 {name=l5 lab=n2}
-C {lab_pin.sym} 20 150 0 0 {name=l6 lab=n1}
-C {lab_pin.sym} -20 120 0 0 {name=l7 lab=vb_w}
-C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vssa}
-T {weight, 16 um2 for matching, moderate inversion at 1 uA} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M3 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 10 0 0 {name=l9 lab=n3}
-C {lab_pin.sym} 20 70 0 0 {name=l10 lab=n2}
-C {lab_pin.sym} -20 40 0 0 {name=l11 lab=pd_b}
-C {lab_pin.sym} 20 40 0 0 {name=l12 lab=vssa}
-T {power-down cut} 60 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=M4 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 20 -10 0 0 {name=l14 lab=n3}
-C {lab_pin.sym} -20 -40 0 0 {name=l15 lab=rst_b}
-C {lab_pin.sym} 20 -40 0 0 {name=l16 lab=vssa}
-T {reset cut} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -140 0 0 {name=M5 W=10 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -170 0 0 {name=l17 lab=vsyn}
-C {lab_pin.sym} -180 -110 0 0 {name=l18 lab=tail}
-C {lab_pin.sym} -220 -140 0 0 {name=l19 lab=vsyn}
-C {lab_pin.sym} -180 -140 0 0 {name=l20 lab=vssa}
-T {pair input side, 12.5 um2 for matching} -140 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M6 W=10 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -170 0 0 {name=l21 lab=vdda}
-C {lab_pin.sym} 220 -110 0 0 {name=l22 lab=tail}
-C {lab_pin.sym} 180 -140 0 0 {name=l23 lab=vb_g}
-C {lab_pin.sym} 220 -140 0 0 {name=l24 lab=vssa}
-T {pair gain side, same as M5} 260 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -340 0 0 {name=M9 W=12 L=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -370 0 0 {name=l25 lab=vdda}
-C {lab_pin.sym} 520 -310 0 0 {name=l26 lab=isyn}
-C {lab_pin.sym} 480 -340 0 0 {name=l27 lab=vsyn}
-C {lab_pin.sym} 520 -340 0 0 {name=l28 lab=vdda}
-T {output, 38 um2 for matching, same as the vb_g diode, wide to keep its gate share of C low} 560 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -340 0 0 {name=M10 W=0.42 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -480 -370 0 0 {name=l29 lab=vdda}
-C {lab_pin.sym} -480 -310 0 0 {name=l30 lab=vsyn}
-C {lab_pin.sym} -520 -340 0 0 {name=l31 lab=pd_b}
-C {lab_pin.sym} -480 -340 0 0 {name=l32 lab=vdda}
-T {power-down pin, long so its off current stays under I_tau/10} -440 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1440 0 0 {name=M7A W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -1470 0 0 {name=l33 lab=vdda}
-C {lab_pin.sym} -180 -1410 0 0 {name=l34 lab=leak1}
-C {lab_pin.sym} -220 -1440 0 0 {name=l35 lab=vbp}
-C {lab_pin.sym} -180 -1440 0 0 {name=l36 lab=vdda}
-T {leak stack of two W=2.3 L=20, I_tau = I_ref/12.4 (0.245 nA at tt), set by simulation since narrow pFETs do not scale with W/L} -140 -1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1440 0 0 {name=M8A W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -1470 0 0 {name=l37 lab=vdda}
-C {lab_pin.sym} 220 -1410 0 0 {name=l38 lab=monitor1}
-C {lab_pin.sym} 180 -1440 0 0 {name=l39 lab=vbp}
-C {lab_pin.sym} 220 -1440 0 0 {name=l40 lab=vdda}
-T {monitor copy of the leak stack} 260 -1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -340 0 0 {name=M7L W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -370 0 0 {name=l121 lab=leak1}
-C {lab_pin.sym} -180 -310 0 0 {name=l122 lab=vsyn}
-C {lab_pin.sym} -220 -340 0 0 {name=l123 lab=vbp}
-C {lab_pin.sym} -180 -340 0 0 {name=l124 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=M8L W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -370 0 0 {name=l125 lab=monitor1}
-C {lab_pin.sym} 220 -310 0 0 {name=l126 lab=itau_mon}
-C {lab_pin.sym} 180 -340 0 0 {name=l127 lab=vbp}
-C {lab_pin.sym} 220 -340 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} -500 -170 0 0 {name=l129 lab=vsyn}
-C {lab_pin.sym} -500 -110 0 0 {name=l130 lab=vdda}
-T {0.50 pF, trims tau to about 100 us at the typical I_g (8 pA) with the gate capacitance; bottom plate c1 on vdda} -440 -150 0 0 0.2 0.2 {}
-C {capa.sym} -700 100 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -700 70 0 0 {name=l131 lab=vsyn}
-C {lab_pin.sym} -700 130 0 0 {name=l132 lab=vssa}
-T {wire load estimate} -640 90 0 0 0.2 0.2 {}
-C {capa.sym} -600 100 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -600 70 0 0 {name=l133 lab=tail}
-C {lab_pin.sym} -600 130 0 0 {name=l134 lab=vssa}
-T {wire load estimate} -540 90 0 0 0.2 0.2 {}
-C {capa.sym} -500 100 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -500 70 0 0 {name=l135 lab=isyn}
-C {lab_pin.sym} -500 130 0 0 {name=l136 lab=vssa}
-T {wire load estimate} -440 90 0 0 0.2 0.2 {}
+C {iopin.sym} -900 -400 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -900 -360 0 0 {name=p2 lab=vssa}
+C {ipin.sym} -900 -320 0 0 {name=p3 lab=spike_in}
+C {ipin.sym} -900 -280 0 0 {name=p4 lab=vb_w}
+C {ipin.sym} -900 -240 0 0 {name=p5 lab=vb_g}
+C {ipin.sym} -900 -200 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -900 -160 0 0 {name=p7 lab=pd_b}
+C {ipin.sym} -900 -120 0 0 {name=p8 lab=rst_b}
+C {opin.sym} -900 -80 0 0 {name=p9 lab=isyn}
+C {opin.sym} -900 -40 0 0 {name=p10 lab=itau_mon}
+T {INPUT PATH} 0 80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l1 lab=n1}
+C {lab_pin.sym} 20 630 0 0 {name=l2 lab=vssa}
+C {lab_pin.sym} -20 600 0 0 {name=l3 lab=spike_in}
+C {lab_pin.sym} 20 600 0 0 {name=l4 lab=vssa}
+T {pulse switch} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M2 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l5 lab=n2}
+C {lab_pin.sym} 20 530 0 0 {name=l6 lab=n1}
+C {lab_pin.sym} -20 500 0 0 {name=l7 lab=vb_w}
+C {lab_pin.sym} 20 500 0 0 {name=l8 lab=vssa}
+T {weight, same as the vb_w diode, moderate inversion at 1 uA} 60 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l9 lab=n3}
+C {lab_pin.sym} 20 430 0 0 {name=l10 lab=n2}
+C {lab_pin.sym} -20 400 0 0 {name=l11 lab=pd_b}
+C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vssa}
+T {power-down cut} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M4 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 20 330 0 0 {name=l14 lab=n3}
+C {lab_pin.sym} -20 300 0 0 {name=l15 lab=rst_b}
+C {lab_pin.sym} 20 300 0 0 {name=l16 lab=vssa}
+T {reset cut} 60 290 0 0 0.2 0.2 {}
+T {DIFFERENTIAL PAIR AND OUTPUT} 0 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=M5 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 120 0 0 {name=l17 lab=vsyn}
+C {lab_pin.sym} -280 180 0 0 {name=l18 lab=tail}
+C {lab_pin.sym} -320 150 0 0 {name=l19 lab=vsyn}
+C {lab_pin.sym} -280 150 0 0 {name=l20 lab=vssa}
+T {pair, integrating side. L = 2 keeps the split exponential and its drain-voltage error small} -240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M6 W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 120 0 0 {name=l21 lab=vdda}
+C {lab_pin.sym} 320 180 0 0 {name=l22 lab=tail}
+C {lab_pin.sym} 280 150 0 0 {name=l23 lab=vg}
+C {lab_pin.sym} 320 150 0 0 {name=l24 lab=vssa}
+T {pair, gain side, same as M5} 360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -50 0 0 {name=M9 W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 720 -80 0 0 {name=l25 lab=vdda}
+C {lab_pin.sym} 720 -20 0 0 {name=l26 lab=isyn}
+C {lab_pin.sym} 680 -50 0 0 {name=l27 lab=vsyn}
+C {lab_pin.sym} 720 -50 0 0 {name=l28 lab=vdda}
+T {output. hvt, because its kappa tracks the nFET pair's over the corners better than the standard pFET's} 760 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -50 0 0 {name=M11 W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1320 -80 0 0 {name=l29 lab=vdda}
+C {lab_pin.sym} 1320 -20 0 0 {name=l30 lab=isyn}
+C {lab_pin.sym} 1280 -50 0 0 {name=l31 lab=vg}
+C {lab_pin.sym} 1320 -50 0 0 {name=l32 lab=vdda}
+T {offset copy on the gain node, cancels the mean's -I_g. 4/3 of M9, set by simulation, because the gain node sags during each pulse} 1360 -60 0 0 0.2 0.2 {}
+T {GAIN NODE} 0 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -350 0 0 {name=M12 W=12 L=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -380 0 0 {name=l33 lab=vdda}
+C {lab_pin.sym} -280 -320 0 0 {name=l34 lab=gain_copy}
+C {lab_pin.sym} -320 -350 0 0 {name=l35 lab=vb_g}
+C {lab_pin.sym} -280 -350 0 0 {name=l36 lab=vdda}
+T {pin copy, same as the vb_g diode. Only gates sit on the pin, so a pulse cannot move it} -240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -350 0 0 {name=M13 W=12 L=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -380 0 0 {name=l37 lab=vdda}
+C {lab_pin.sym} 120 -320 0 0 {name=l38 lab=gain_copy}
+C {lab_pin.sym} 80 -350 0 0 {name=l39 lab=vb_g}
+C {lab_pin.sym} 120 -350 0 0 {name=l40 lab=vdda}
+T {pin copy, second unit} 160 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=M14 W=2.8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -280 0 0 {name=l41 lab=gain_copy}
+C {lab_pin.sym} -280 -220 0 0 {name=l42 lab=vssa}
+C {lab_pin.sym} -320 -250 0 0 {name=l43 lab=gain_copy}
+C {lab_pin.sym} -280 -250 0 0 {name=l44 lab=vssa}
+T {mirror input, 2.8/2 of M15. Centres the mean law over the corners} -240 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=M15 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -280 0 0 {name=l45 lab=vg}
+C {lab_pin.sym} 120 -220 0 0 {name=l46 lab=vssa}
+C {lab_pin.sym} 80 -250 0 0 {name=l47 lab=gain_copy}
+C {lab_pin.sym} 120 -250 0 0 {name=l48 lab=vssa}
+T {mirror output, L = 8 for a small drain-voltage error} 160 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -350 0 0 {name=M16 W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 520 -380 0 0 {name=l49 lab=vdda}
+C {lab_pin.sym} 520 -320 0 0 {name=l50 lab=vg}
+C {lab_pin.sym} 480 -350 0 0 {name=l51 lab=vg}
+C {lab_pin.sym} 520 -350 0 0 {name=l52 lab=vdda}
+T {gain node diode, same as M9} 560 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -350 0 0 {name=M17 W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 920 -380 0 0 {name=l53 lab=vdda}
+C {lab_pin.sym} 920 -320 0 0 {name=l54 lab=vg}
+C {lab_pin.sym} 880 -350 0 0 {name=l55 lab=vg}
+C {lab_pin.sym} 920 -350 0 0 {name=l56 lab=vdda}
+T {gain node diode, second unit} 960 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -350 0 0 {name=C5 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -380 0 0 {name=l57 lab=vg}
+C {lab_pin.sym} 1300 -320 0 0 {name=l58 lab=vdda}
+T {1.35 pF on the gain node, holds the pulse's sag near 12 mV} 1360 -360 0 0 0.2 0.2 {}
+T {LEAK AND MONITOR} 0 -920 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -750 0 0 {name=M7A W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -780 0 0 {name=l59 lab=vdda}
+C {lab_pin.sym} -280 -720 0 0 {name=l60 lab=leak1}
+C {lab_pin.sym} -320 -750 0 0 {name=l61 lab=vbp}
+C {lab_pin.sym} -280 -750 0 0 {name=l62 lab=vdda}
+T {leak stack of two W=2.3 L=20, I_tau = I_ref/12.4 (0.245 nA at tt), set by simulation since narrow pFETs do not scale with W/L} -240 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -650 0 0 {name=M7L W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -680 0 0 {name=l63 lab=leak1}
+C {lab_pin.sym} -280 -620 0 0 {name=l64 lab=vsyn}
+C {lab_pin.sym} -320 -650 0 0 {name=l65 lab=vbp}
+C {lab_pin.sym} -280 -650 0 0 {name=l66 lab=vdda}
+T {leak stack, lower} -240 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -750 0 0 {name=M8A W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -780 0 0 {name=l67 lab=vdda}
+C {lab_pin.sym} 520 -720 0 0 {name=l68 lab=monitor1}
+C {lab_pin.sym} 480 -750 0 0 {name=l69 lab=vbp}
+C {lab_pin.sym} 520 -750 0 0 {name=l70 lab=vdda}
+T {monitor copy of the leak stack} 560 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -650 0 0 {name=M8L W=2.3 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -680 0 0 {name=l71 lab=monitor1}
+C {lab_pin.sym} 520 -620 0 0 {name=l72 lab=itau_mon}
+C {lab_pin.sym} 480 -650 0 0 {name=l73 lab=vbp}
+C {lab_pin.sym} 520 -650 0 0 {name=l74 lab=vdda}
+T {monitor stack, lower} 560 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C1 model=cap_mim_m3_1 W=15.3 L=15.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -730 0 0 {name=l75 lab=vsyn}
+C {lab_pin.sym} 1300 -670 0 0 {name=l76 lab=vdda}
+T {about 0.48 pF, with the gate capacitance on vsyn centres tau near 98 us, so the extracted cell keeps its margin} 1360 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M10 W=0.42 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -730 0 0 {name=l77 lab=vdda}
+C {lab_pin.sym} 920 -670 0 0 {name=l78 lab=vsyn}
+C {lab_pin.sym} 880 -700 0 0 {name=l79 lab=pd_b}
+C {lab_pin.sym} 920 -700 0 0 {name=l80 lab=vdda}
+T {power-down pin, long so its off current stays under I_tau/10} 960 -710 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 980 0 0 0.4 0.4 {}
+C {capa.sym} 0 1100 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1070 0 0 {name=l81 lab=vsyn}
+C {lab_pin.sym} 0 1130 0 0 {name=l82 lab=vssa}
+C {capa.sym} 200 1100 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1070 0 0 {name=l83 lab=tail}
+C {lab_pin.sym} 200 1130 0 0 {name=l84 lab=vssa}
+C {capa.sym} 400 1100 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 1070 0 0 {name=l85 lab=isyn}
+C {lab_pin.sym} 400 1130 0 0 {name=l86 lab=vssa}
+C {capa.sym} 600 1100 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1070 0 0 {name=l87 lab=vg}
+C {lab_pin.sym} 600 1130 0 0 {name=l88 lab=vssa}
+C {capa.sym} 800 1100 0 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1070 0 0 {name=l89 lab=gain_copy}
+C {lab_pin.sym} 800 1130 0 0 {name=l90 lab=vssa}

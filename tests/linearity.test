@@ -82,4 +82,35 @@ test garbled-record {a garbled record fails} -body {
     unset ::env(SIGNOFF_DIR)
 }
 
+# MEAN LAW
+# 8 pA * 1 uA * 1 us * 5 kHz / 0.25 nA = 0.16 nA
+test law-exact {a mean equal to the law gives 1} -body {
+    format %.4f [linearity::law_ratio 0.16e-9 5000 8e-12 1e-6 0.25e-9 1e-6]
+} -result {1.0000}
+
+test law-double {twice the law gives 2, so a factor of 2 shows} -body {
+    format %.4f [linearity::law_ratio 0.32e-9 5000 8e-12 1e-6 0.25e-9 1e-6]
+} -result {2.0000}
+
+test law-leak {a larger leak lowers the law and raises the ratio} -body {
+    format %.4f [linearity::law_ratio 0.16e-9 5000 8e-12 1e-6 0.5e-9 1e-6]
+} -result {2.0000}
+
+test law-zero-leak {a zero leak fails} -body {
+    linearity::law_ratio 0.16e-9 5000 8e-12 1e-6 0 1e-6
+} -returnCodes error -match glob -result {*positive*}
+
+test law-garbled {a garbled current fails} -body {
+    linearity::law_ratio 0.16e-9 5000 abc 1e-6 0.25e-9 1e-6
+} -returnCodes error -match glob -result {*no number*}
+
+# PIN SWING
+test swing-both-orders {the swing is the same whichever extreme comes first} -body {
+    list [format %.3f [linearity::swing_mv {1.250 1.248 1.251}]] [format %.3f [linearity::swing_mv {1.251 1.250 1.248}]]
+} -result {3.000 3.000}
+
+test swing-short {one value fails} -body {
+    linearity::swing_mv {1.25}
+} -returnCodes error -match glob -result {*two or more*}
+
 cleanupTests
