@@ -57,9 +57,9 @@ The bias pins are gate voltages. In every bench each pin is driven by a diode-co
 
 | Pin | Diode | Typical current |
 |---|---|---|
-| vb_w | nFET W=8 L=2 on vssa | 1 uA (weight, flows only during a 1 us input pulse) |
-| vb_g | pFET W=12 L=3.2 on vdda | 8 pA (synaptic gain) |
-| vb_th | pFET W=8 L=5 on vdda | 1 nA (spike threshold) |
+| vb_w | nFET W=8 L=2 on vssa | 1.5 uA (weight, flows only during a 1 us input pulse) |
+| vb_g | pFET W=12 L=3.2 on vdda | 48 pA (synaptic gain). The pin drives only gates, so one line can serve a column of channels |
+| vb_th | pFET W=8 L=5 on vdda | 0.3 nA (spike threshold) |
 | vb_adw | nFET W=4 L=4 on vssa | 2.5 nA (adaptation weight, from none at 0.5 nA to strong at 5 nA, 0 holds adaptation at reset) |
 
 ## Ports of neuron_channel
