@@ -19,13 +19,20 @@ Synapse
 - **τ depends on the pulse.** The local decay constant runs from about 45 us at the peak to 140 us late in the decay, from nonlinear gate capacitance and the charge of the stack's inner nodes and the tail nodes. The τ fit uses the 80% to 20% part of the decay. The tau and linearity benches first had their own bias diodes at I_g = 3 pA, while the channel ran at 8 pA, and τ read 105.4 us at tt once they shared the channel's bias generator. The MIM was re-centred at 8 pA.
 - **Edge glitch in the fit.** The output pFET's gate-drain charge swings the probe current by about 7 nA during the pulse, and the fit caught it (τ = 0.07 us). The peak search now starts 2 us after the pulse (tests/tau.test).
 - **I_tau raised to I_ref/12.4.** To meet ref_startup and wake_time, the leak became a stack of two W=2.3, L=20 pFETs (0.245 nA at tt, 0.206 nA at ss_cold) and the MIM grew to 15.7 x 15.7 um (about 0.50 pF). τ is 100.1, 137.3 and 71.6 us at tt, ss_cold and ff_hot (signoff run), inside 70 to 140 us, with a spread ratio of 1.92 against the 2.04 the plan estimated.
-- **Mean response bends (syn_linearity open).** The mean synaptic current grows as about ν^0.6 from 10 to 20 kHz. The likely cause is that the pair's split follows the nFET's κ while the output follows the pFET's, so the state of the pair reaches the output raised to a power near 1/1.5. This is inferred from the slope, not proven. The attempts so far, all at tt on the linearity bench:
+- **Mean response bent (syn_linearity 35% at tt, 53% at ss_cold).** The first cut's notes blamed unequal κ of the nFET pair and the pFET output. That was wrong as the main cause: the review read κ of both near 0.7 at tt, and found that each pulse kicked the vb_g pin by about 94 mV through the gain-side device's channel charge, with a recovery of hundreds of microseconds (review case C1), on top of the DPI's own −I_g offset in the mean (C2). The attempts made before the review:
 
   1. I_w = 1 uA, M = 59 (aΔt about 200): 81%. Tying the pair's bodies to the tail gave 460%, and moving the pulse switch to the top of the input path gave 74%.
-  2. I_w of 0.1, 0.3, 0.5 and 0.7 uA at M = 59: 72, 28, 45 and 65%. Less saturation helps down to about aΔt = 60, below which isolated pulses lose their charge.
-  3. M = 12.4 with a 0.50 pF capacitor and I_w = 1 uA (aΔt about 40): 31% with I_g = 3 pA, and 35% at tt, 53% at ss_cold and 22% at ff_hot with the typical I_g of 8 pA (signoff run).
+  2. I_w of 0.1, 0.3, 0.5 and 0.7 uA at M = 59: 72, 28, 45 and 65%.
+  3. M = 12.4 with a 0.50 pF capacitor and I_w = 1 uA: 31% with I_g = 3 pA, 35, 53 and 22% at tt, ss_cold and ff_hot with I_g = 8 pA.
 
-  A pair and output of one device kind needs a change of topology, which goes through review before it is built.
+- **Gain node isolated from the pin (C1).** The pin now drives only the gates of two copies of its own diode. Their current is mirrored into a local gain node vg made of two diodes of the output's size, held by a 1.35 pF MIM to vdda. In development decks at tt the pin then moved by about 1 uV, while vg sagged 8 to 20 mV during each pulse and came back within a few microseconds. The sag depends on the gain-side device's charge, so its size and the hold capacitor were chosen together (pair W=16 L=2, hold 26 x 26 um).
+- **gmin hid a fifth of I_g.** At the default gmin of 1e-12 S the vb_g diode lost about 1.3 pA of its 8 pA, and vg sat 9 mV below the pin. The synapse benches now run at gmin = 1e-15 (development decks, tt).
+- **Offset cancelled (C2).** A copy of the output device on vg adds a standing current near I_g to isyn. With an ideal 100 pF on the pin and the copy in place, the mean was within 3.1% of the line at tt, against 5.4% with the default gmin (development decks).
+- **Residual bend over the corners.** With the kick and offset removed, the mean still bent by up to 10% at ss_cold (20 kHz low) and by a few percent the other way at ff_hot, even with an ideal gain node. The shape moved with the pair's length and with the flavour of the output device, so we take it as a mismatch of the pair's and the output's exponential slopes over the corners (inferred from these runs, not measured device by device). An hvt output and hvt gain-node diodes gave the smallest spread of the options tried (standard pFET 10.1% at ss_cold; lvt pair 27%; pair bodies on the tail 12 to 13% with a 90 mV kick through the well).
+- **Gain raised for 1 kHz.** With the adaptation sized (next section), 1 kHz at 5 kHz input needs about 1.5 nA of mean synaptic current. I_w is 1.5 uA and I_g 48 pA, and the mirror into vg is 2/2.8, which centres the mean law. `signoff sim signoff/channel.toml linearity` at commit 02c8ec0 gives 2.4, 4.9 and 1.5% from the line at tt, ss_cold and ff_hot, a mean-law ratio of 1.08, 1.02 and 1.09, and a pin swing under 1 uV. The channel bench at the same commit fires at 1000, 1000 and 1100 Hz with 30.2 nW at tt.
+- **τ centred (C4).** The larger pair and output added gate capacitance on vsyn and τ read 107 us at tt. The MIM went from 15.7 to 15.3 um. The tau bench at commit 02c8ec0 gives 97.8, 126.7 and 76.2 us at tt, ss_cold and ff_hot, 9.5% and 8.9% inside the limits. The spread ratio is 1.66, down from 1.92, mostly because gate capacitance now forms a larger share of C. The resistor's tempco is now in the netlist (next item), so no restore is applied.
+- **Resistor tempco (C7).** Every res_xhigh_po segment of the reference has L = 110 um × xhigh_tc. On the first-cut synapse the tau bench then read 71.57 us at ff_hot against 71.6 us restored, so the restore was dropped from the measurement. Every other row now sees R(T). Their figures in the next signoff run are the first taken this way.
+- **Power-up of the gain node.** The hold capacitor is to vdda, so at a first power-up vg starts near vdda and the mirror pulls it down at about 1.5 I_g, some milliseconds before the gain is final. In power-down the gain node stays biased, so a wake-up does not repeat this.
 
 Membrane, spike generator and adaptation
 ----------------------------------------
@@ -34,6 +41,19 @@ Membrane, spike generator and adaptation
 - **First interval too long with adaptation.** The DC operating point left the adaptation node near 0.4 V through leakage, and the first interval stretched to 2.7 ms. In the channel, power-down pins that node to vssa, so it starts from 0 V at every wake-up. The development deck was started with the node at 0 V to see the adaptation itself.
 - **Drain and source swapped.** Both pFETs of the adaptation's gain bias were entered with drain and source exchanged. The netlist was read before any run and the schematic corrected.
 - **Wake-up too slow at ss_cold.** wake_time read 338 us (wake, ss_cold) against 300 us. The spike generator's feedback limiter and output starving devices (W=32 and W=64 at L=5 on vbp, W=32 at L=4 on vbn) put about 600 um² of gate on the bias lines. They were made short (L = 1 um, W of 6 to 12 um), since their currents need no precision. wake_time is now 211 us (signoff run, ss_cold, with Gear integration).
+
+- **Adaptation did nothing (C3).** In the channel bench at tt the adaptation node gained about 12 mV a spike. Its switched pFET mirror (W=4 L=4, about 270 fF of gate) needed about 45 us to turn on at 3 nA, far longer than the 6 us output pulse. The mirror is now W=2 L=2 and the weight flows while the refractory ramp is high (about 100 us), so the charge per spike no longer follows the threshold setting.
+- **Adaptation built too slowly at ss_cold.** The output device's knee sat near 0.33 V, and the interval growth read 1.24 at the tenth interval (adaptation bench, ss_cold). The gain diode is now 8 times the output device, so the adaptation builds within about five spikes at every corner.
+- **Refractory time short with Gear.** With Gear integration the refractory time read 82 to 99 us, under the planned 100 us, and the trapezoidal rule spread refr's peak from 1.2 to 1.57 V. The refractory MIM is now 7.5 x 7.5 um (116 to 133 us), and the adaptation bench runs with Gear.
+- **Adaptation figures.** `signoff sim signoff/channel.toml adaptation` with a constant 1 nA drive gives a tenth-over-first interval of 1.53, 1.46 and 1.51 at tt, ss_cold and ff_hot with the typical weight (2.5 nA), and a spread of 0.99, 0.29 and 0.54% with the weight at zero (commit 8b5cc2c). At 1 nA the adapted rate is 676 Hz at tt, so the synapse's gain was raised to give about 1.5 nA at 5 kHz.
+
+Layout
+------
+
+- **A floating device half.** The first membrane extraction showed 5 pFETs against 4, because the vssa strap up the left edge stopped at the first row. It now runs to the last vssa track.
+- **Via enclosure.** The 0.26 um contact squares left 0.055 um of metal round each cut, and both DRC decks flagged the vias. The via procedure now adds pads of 0.32 to 0.38 um.
+- **Wire-load capacitors refused by LVS.** The estimated wire loads are ideal elements, so they leave a cell's schematic once it is drawn.
+- **MIM counted twice.** Magic's extraction here counts the overlap of a MIM's plates as wiring capacitance as well as the device. On the membrane that is about 84 fF, 4.3% of its capacitor, so the extracted τ_mem reads about 4% long (1325.7 against 1246.2 us at tt). The extraction setup is the kit's, so the figures are given as extracted.
 
 Benches
 -------
