@@ -19,6 +19,10 @@ apd_logic [held entered] pd_req trigger_or
 apd_out [pd_req] [pd_source] trigger_output
 .model trigger_output dac_bridge (out_low=0 out_high={vdd_dig} out_undef={0.5 * vdd_dig} t_rise=10n t_fall=10n)
 
+* gmin is lowered from 1e-12 because it adds about 2 pA across every junction, comparable with
+* the 8 pA gain bias and a visible share of the power-down current.
+.option gmin=1e-15
+
 .tran 1u 5.5m
 .control
 set wr_singlescale

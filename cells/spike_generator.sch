@@ -13,6 +13,8 @@ C {iopin.sym} -600 -240 0 0 {name=p5 lab=vmem}
 C {ipin.sym} -600 -210 0 0 {name=p6 lab=vb_th}
 C {ipin.sym} -600 -180 0 0 {name=p7 lab=mask_b}
 C {ipin.sym} -600 -150 0 0 {name=p8 lab=bias_ok}
+C {ipin.sym} -600 60 0 0 {name=p15 lab=mask_a}
+C {ipin.sym} -600 90 0 0 {name=p16 lab=bias_ok_n}
 C {ipin.sym} -600 -120 0 0 {name=p9 lab=pd_a}
 C {ipin.sym} -600 -90 0 0 {name=p10 lab=pd_b}
 C {ipin.sym} -600 -60 0 0 {name=p11 lab=rst_a}
@@ -147,6 +149,19 @@ C {lab_pin.sym} 1980 0 0 0 {name=l1082 lab=vbp}
 C {lab_pin.sym} 2020 30 0 0 {name=l1083 lab=out_head}
 C {lab_pin.sym} 2020 0 0 0 {name=l1084 lab=vdda}
 T {starving at about 35 nA; short, to keep gate load off vbp} 2060 -20 0 0 0.2 0.2 {}
+T {OUTPUT CLAMP} 2500 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=Moffm L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 270 0 0 {name=l1093 lab=spike_out}
+C {lab_pin.sym} 2480 300 0 0 {name=l1094 lab=mask_a}
+C {lab_pin.sym} 2520 330 0 0 {name=l1095 lab=vssa}
+C {lab_pin.sym} 2520 300 0 0 {name=l1096 lab=vssa}
+T {unstarved, because vbn and vbp collapse in power-down and leave the driver off} 2560 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 450 0 0 {name=Moffb L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 420 0 0 {name=l1097 lab=spike_out}
+C {lab_pin.sym} 2480 450 0 0 {name=l1098 lab=bias_ok_n}
+C {lab_pin.sym} 2520 480 0 0 {name=l1099 lab=vssa}
+C {lab_pin.sym} 2520 450 0 0 {name=l1100 lab=vssa}
+T {unstarved, holds spike_out low until the reference is up} 2560 430 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1000 400 0 0 0.3 0.3 {}
 C {capa.sym} 1000 500 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 1000 470 0 0 {name=l1085 lab=fire_n}

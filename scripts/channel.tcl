@@ -69,11 +69,13 @@ proc channel::mismatch {path vdd vdd_dig intervals} {
 }
 
 # POWER-DOWN BENCH
-# Current from settle after pd entry to settle + span, and whether entry fell in an output pulse.
+# Current from settle after pd entry to settle + span, whether entry fell in an output pulse, and
+# the highest spike_out from 1 us after entry to the release (or the end of the record).
 proc channel::powerdown {path vdd vdd_dig settle span} {
     set waves [waveform::read $path]
     set times [waveform::column $waves time]
-    set entries [waveform::crossings $times [waveform::column $waves v(pd)] [expr {0.5 * $vdd_dig}] rise]
+    set pd [waveform::column $waves v(pd)]
+    set entries [waveform::crossings $times $pd [expr {0.5 * $vdd_dig}] rise]
     if {[llength $entries] != 1} {
         error "expected one entry into power-down, found [llength $entries]"
     }
@@ -81,40 +83,101 @@ proc channel::powerdown {path vdd vdd_dig settle span} {
     check_window $waves [expr {$entry + $settle}] $span
     set current [waveform::average $times [waveform::column $waves i(vprobe_vdda)] \
         [expr {$entry + $settle}] [expr {$entry + $settle + $span}]]
-    set in_pulse [expr {[waveform::value_at $times [waveform::column $waves v(spike_out)] $entry] > 0.5 * $vdd}]
-    return [dict create idd_na [expr {$current * 1e9}] entry_in_pulse $in_pulse entry_us [expr {$entry * 1e6}]]
-}
+    set output [waveform::column $waves v(spike_out)]
+    set in_pulse [expr {[waveform::value_at $times $output $entry] > 0.5 * $vdd}]
 
-# START-UP BENCH
-# I_tau at the end of the record (the mean of its last tenth), and the output events from the
-# start of the supply ramp until I_tau first reaches 80% of that. Events after that are
-# legitimate. A reference that never gets there is a result: its I_tau is printed, and every
-# event after the ramp counts.
-proc channel::startup {path vdd ramp_start} {
-    set waves [waveform::read $path]
-    set times [waveform::column $waves time]
-    set current [lmap value [waveform::column $waves i(vprobe_itau)] {expr {abs($value)}}]
-    set end [lindex $times end]
-    if {$ramp_start >= $end} {
-        error "the record ends before the supply ramp starts"
-    }
-    set final [waveform::average $times $current [expr {$end - 0.1 * ($end - $ramp_start)}] $end]
-    set events [rate::events $times [waveform::column $waves v(spike_out)] $vdd]
-
-    set ready ""
-    foreach time [waveform::crossings $times $current [expr {0.8 * $final}] rise] {
-        if {$time >= $ramp_start} {
-            set ready $time
+    set release [lindex $times end]
+    foreach time [waveform::crossings $times $pd [expr {0.5 * $vdd_dig}] fall] {
+        if {$time > $entry} {
+            set release $time
             break
         }
     }
-    set figures [dict create itau_na [expr {$final * 1e9}]]
-    if {$ready eq ""} {
-        puts stderr "ready_us not computed: I_tau never rises through 80% of its final value after the ramp"
-        dict set figures spikes [rate::count_between $events $ramp_start [expr {$end + 1}]]
-    } else {
-        dict set figures spikes [rate::count_between $events $ramp_start $ready]
-        dict set figures ready_us [expr {($ready - $ramp_start) * 1e6}]
+    set highest [peak $times $output [expr {$entry + 1e-6}] $release]
+    return [dict create idd_na [expr {$current * 1e9}] entry_in_pulse $in_pulse entry_us [expr {$entry * 1e6}] \
+        spike_out_v $highest spike_out_share [expr {$highest / $vdd}]]
+}
+
+# Highest value over [from, to], the ends interpolated.
+proc channel::peak {times values from to} {
+    if {$to <= $from} {
+        error "peak needs to > from, got $from to $to"
+    }
+    set highest [expr {max([waveform::value_at $times $values $from], [waveform::value_at $times $values $to])}]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to && $value > $highest} {
+            set highest $value
+        }
+    }
+    return $highest
+}
+
+# MASK BENCH
+# Output and internal spikes between the fall of rst_mem and the fall of mask, when the mask alone
+# holds the output, and output spikes after the mask falls.
+proc channel::mask_hold {path vdd vdd_dig} {
+    set waves [waveform::read $path]
+    set times [waveform::column $waves time]
+    set edges {}
+    foreach name {v(rst_mem) v(mask)} {
+        set falls [waveform::crossings $times [waveform::column $waves $name] [expr {0.5 * $vdd_dig}] fall]
+        if {[llength $falls] != 1} {
+            error "expected one fall of $name, found [llength $falls]"
+        }
+        lappend edges [lindex $falls 0]
+    }
+    lassign $edges free unmasked
+    if {$unmasked <= $free} {
+        error "mask falls before rst_mem, so the mask never holds a free membrane"
+    }
+
+    set output [events $waves $vdd]
+    set internal [rate::events $times [waveform::column $waves v(xchannel.spike)] $vdd]
+    return [dict create masked_spikes [rate::count_between $output $free $unmasked] \
+        internal_spikes [rate::count_between $internal $free $unmasked] \
+        unmasked_spikes [rate::count_between $output $unmasked [expr {[lindex $times end] + 1}]]]
+}
+
+# START-UP BENCH
+# I_tau at the end of the record (the mean of its last tenth after the ramp starts), and the output
+# events from the start of the vdda ramp until span after its end. The ramp starts where vdda last
+# leaves 0.1% of vdd and ends where it first reaches 99.9%.
+proc channel::startup {path vdd span} {
+    set waves [waveform::read $path]
+    set times [waveform::column $waves time]
+    set supply [waveform::column $waves v(vdda)]
+    set ends [waveform::crossings $times $supply [expr {0.999 * $vdd}] rise]
+    if {[llength $ends] == 0} {
+        error "vdda never completes its ramp to $vdd V"
+    }
+    set ramp_end [lindex $ends 0]
+    set ramp_start ""
+    foreach time [waveform::crossings $times $supply [expr {0.001 * $vdd}] rise] {
+        if {$time < $ramp_end} {
+            set ramp_start $time
+        }
+    }
+    if {$ramp_start eq ""} {
+        error "vdda does not start from zero, so the record holds no ramp"
+    }
+    set end [lindex $times end]
+    if {$ramp_end + $span > $end} {
+        error "the record ends before [expr {$span * 1e6}] us after the ramp"
+    }
+
+    set current [lmap value [waveform::column $waves i(vprobe_itau)] {expr {abs($value)}}]
+    set final [waveform::average $times $current [expr {$end - 0.1 * ($end - $ramp_start)}] $end]
+    set events [rate::events $times [waveform::column $waves v(spike_out)] $vdd]
+    set figures [dict create itau_na [expr {$final * 1e9}] \
+        spikes [rate::count_between $events $ramp_start [expr {$ramp_end + $span}]] \
+        ramp_us [expr {($ramp_end - $ramp_start) * 1e6}]]
+
+    # Time to 80% of the final I_tau, for the record only
+    foreach time [waveform::crossings $times $current [expr {0.8 * $final}] rise] {
+        if {$time >= $ramp_start} {
+            dict set figures ready_us [expr {($time - $ramp_start) * 1e6}]
+            break
+        }
     }
     return $figures
 }
@@ -132,7 +195,8 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "channel.tcl"} {
         channel {channel::print [channel::figures $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10e-3]}
         quiescent {channel::print [channel::quiescent $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 4e-3]}
         powerdown {channel::print [channel::powerdown $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 1e-3 2e-3]}
-        startup {channel::print [channel::startup $record $env(SIGNOFF_VDD) 1e-3]}
+        startup - startup_slow {channel::print [channel::startup $record $env(SIGNOFF_VDD) 300e-6]}
+        mask_hold {channel::print [channel::mask_hold $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG)]}
         mismatch {channel::print [channel::mismatch $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10]}
         default {error "no bench '$bench' for channel.tcl"}
     }
