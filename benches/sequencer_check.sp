@@ -125,5 +125,21 @@ meas tran powerup_fast_b_v find v(fast_out_b) at=60u
 meas tran powerup_slow_v find v(slow_out) at=840u
 meas tran powerup_slow_b_v find v(slow_out_b) at=840u
 meas tran powerup_driven_v find v(driven_out) at=60u
+
+* LEVELS AS SHARES OF VDDA
+let skew_high_share = skew_high_v / 1.98
+let skew_low_share = skew_low_v / 1.98
+let reverse_high_share = reverse_high_v / 1.62
+let reverse_low_share = reverse_low_v / 1.62
+let powerup_fast_share = powerup_fast_v / vdda_level
+let powerup_slow_share = powerup_slow_v / vdda_level
+let powerup_driven_share = powerup_driven_v / vdda_level
+print skew_high_share skew_low_share reverse_high_share reverse_low_share
+print powerup_fast_share powerup_slow_share powerup_driven_share
+
+* WORST CASES
+let skew_level_error = max(max(1 - skew_high_share, skew_low_share), max(1 - reverse_high_share, reverse_low_share))
+let idd_worst_pa = max(max(max(idd_high_pa, idd_low_pa), max(idd_skew_high_pa, idd_skew_low_pa)), max(idd_reverse_high_pa, idd_reverse_low_pa))
+print skew_level_error idd_worst_pa
 .endc
 .end
