@@ -84,3 +84,68 @@ Where the first cut departs from the plan's topology, the fix is given as built.
      - high
      - The channel bench also prints interval_rate_hz, (N−1)/(t_N − t_1) over the same window, which the model comparison is to use. The model is not built yet, so the rule stands in its pending row.
      - tests/rate.test (both trains), model_agreement once the model exists
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it met 12 of 17 rows at typical. Its netlists and waveforms were read, and a reviewer outside the design read the as-built cells and benches. The cases and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Each pulse kicked the vb_g pin by about 94 mV through the gain-side device's channel charge, and the pin recovered over hundreds of microseconds, so the charge per pulse was 5 to 7 times the law and depended on the last pulse. One vb_g line serves a column of channels, so the kick is also crosstalk.
+     - high
+     - The pin drives only the gates of two copies of its diode. Their current is mirrored into a local gain node with its own diodes and a 1.35 pF MIM, which takes the kick (about 12 to 16 mV during a pulse, back within microseconds).
+     - syn_pin_kick (pin swing at most 1 mV over 1 to 20 kHz), syn_linearity at every corner, syn_mean_law
+   * - C2
+     - With the kick gone, the DPI's steady mean is the law less one I_g, which leaves the 1 kHz point 23 to 28% under the line.
+     - high
+     - A copy of the output device on the gain node adds a standing current near I_g to the output. The synapse runs at I_w = 1.5 uA and I_g = 48 pA.
+     - syn_linearity, syn_mean_law (0.8 to 1.25 at 5 kHz, every corner)
+   * - C3
+     - The adaptation node rose 12 mV a spike and the intervals did not grow.
+     - high
+     - A smaller weight mirror gated by the refractory ramp, an output knee lowered by a gain diode 8 times the output, a longer refractory ramp.
+     - adaptation_growth and adaptation_off_spread at every corner (adaptation bench)
+   * - C4
+     - τ sat 2% inside its window at both ends.
+     - high
+     - τ centred near 98 us. The gate capacitance that the reworked synapse adds on vsyn narrowed the spread from 1.92 to 1.66.
+     - tau_syn at every corner, on the extracted synapse once drawn
+   * - C5
+     - spike_out was undriven in power-down and sat at mid-rail for milliseconds.
+     - high
+     - Two unstarved nFETs pull spike_out to vssa while mask_a or bias_ok_n is high.
+     - pd_output_low (highest spike_out after pd entry, at most a tenth of vdda, both vdd_dig levels)
+   * - C6
+     - startup_spikes counted only while vdda was still rising, so it could not fail.
+     - medium
+     - Events are counted from the start of the ramp to 300 us after its end, and a 10 ms ramp was added. The fault that defeats bias_ok is not planted, because the rows now pass through the synapse's slow gain settling after power-up rather than through bias_ok. The slow ramp found that the reference does not start at ff_hot.
+     - startup_spikes, startup_slow_spikes, startup_slow_itau (pending at ff_hot), pending item startup_fault
+   * - C7
+     - ngspice dropped the xhigh_po tempco in every bench.
+     - medium
+     - Every xhigh_po segment takes L × xhigh_tc from the corner, and the τ figure needs no restore.
+     - every row, tau_syn
+   * - C8
+     - sequencer_check ran in no row.
+     - medium
+     - Its figures got project rows: the shifters' power-up states, levels under supply skew, static current, pd-to-mask delay and the wake mask span.
+     - shifter_* rows, wake_mask_span
+   * - C9
+     - channel_masked could not see a broken mask gate, because the membrane reset covers the same interval.
+     - low
+     - A bench with rst_mem low and mask high, in which the membrane fires and the mask alone must hold the output.
+     - mask_alone, mask_alone_fires, mask_alone_releases
+   * - C10
+     - No bench showed the reference loop's stability, and Gear integration damps ringing.
+     - medium
+     - A load step on vbp and vbn copies with trapezoidal integration at a 0.2 us step, checked at 0.05 us.
+     - reference_overshoot, reference_ringing at every corner
