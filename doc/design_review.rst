@@ -149,3 +149,48 @@ The first cut was reviewed after it met 12 of 17 rows at typical. Its netlists a
      - medium
      - A load step on vbp and vbn copies with trapezoidal integration at a 0.2 us step, checked at 0.05 us.
      - reference_overshoot, reference_ringing at every corner
+
+Review of the reworked synapse
+------------------------------
+
+The synapse's new gain node, offset copy and hvt output change the block's topology, so the changed plan went to a reviewer outside the design with only the specification. The reviewer worked the cases by hand and with single-device ngspice checks. The cases and where they stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A hand estimate from the gate capacitance on vsyn and the hvt output's slope factor put τ at 65 to 67 us at ff_hot and the spread near 2.0.
+     - high
+     - The tau bench, which holds every device of the synapse, reads 97.8, 126.7 and 76.2 us at tt, ss_cold and ff_hot (commit 02c8ec0), so the estimate is not borne out on the schematic. The margin after extraction is to be shown when the synapse is drawn. The reviewer's proposal of per-corner I_tau limits would change a locked row and is not taken.
+     - tau_syn at every corner on the extracted synapse
+   * - D2
+     - At a first power-up the gain node starts at vdda and falls at about 1.5 I_g through 1.35 pF plus gate capacitance. It takes 30 to 39 ms to come within 5%, and the synapse is nearly silent until then.
+     - medium
+     - Open. The gain node stays biased through power-down, so a wake-up does not repeat it, provided the vb_g generator stays on (to be stated in the datasheet). A boosted settle during the power-on hold is planned with the reference's power-on hold (pending item gain_power_up).
+     - a supply-ramp bench measuring the gain node's settling, not yet built
+   * - D3
+     - The leak and monitor stacks put about 0.33 pC on vbp, 110 to 150 us of the 300 us wake-up budget at ss_cold.
+     - medium
+     - None needed now. The wake bench at ss_cold reads 221 us with every vbp load in place. The monitor can become one W=1.15 L=20 device if the budget tightens.
+     - wake_time at ss_cold
+   * - D4
+     - From rest, vsyn must first fall to the gain node's level before the output reaches I_g, so a first pulse gives 47 to 70% of the pulse law.
+     - medium
+     - The pulse law is stated for a synapse already carrying at least ten times I_g, and the model is to use the exact log-domain equation. The mean law is not affected.
+     - the model's single-pulse fit (not built yet)
+   * - D5
+     - The offset copy sends about 1.03 I_g into the membrane with no input and in power-down.
+     - low
+     - The membrane's DPI offset and leak keep it from firing. The quiescent bench counts no output event at tt.
+     - quiescent spikes (printed), mismatch samples
+   * - D6
+     - The 2.8 : 2 mirror into the gain node cannot be drawn from equal unit fingers, so it cannot be common-centroid, and it is the largest new mismatch term (about 3.3%).
+     - low
+     - Open. Redraw as 4 : 3 units of W=2 L=8 and re-centre the offset copy (pending item gain_mirror_units).
+     - the fixed-seed mismatch run, layout review
