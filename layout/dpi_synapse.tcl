@@ -1,0 +1,410 @@
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+cellname rename (UNNAMED) dpi_synapse
+
+# DRAWING HELPERS
+# Coordinates are in um from the lower left corner of the cell.
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Wires are centred on their track.
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Contact centred on the point, with metal pads that meet the enclosure rules on every side.
+proc via {type x y} {
+    set cut [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
+    set pads [dict get {mcon {metal1 0.29} via1 {metal1 0.32 metal2 0.32} \
+        via2 {metal2 0.37 metal3 0.37} via3 {metal3 0.38 metal4 0.38}} $type]
+    foreach {layer size} $pads {
+        set half [expr {$size / 2.0}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    set half [expr {$cut / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Port label on a 0.3 um square of existing metal, centred on the point.
+proc pin {name layer x y index} {
+    box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    label $name c $layer
+    port make $index
+}
+
+# DEVICES
+# One kit transistor with no guard ring, its lower left corner at (x, y). The result gives
+# the centres of its metal strips: source or drain at left and right, gate at top and bottom.
+# The margins and offsets are those of the generator's drawing, which the DRC run confirms.
+# The hvt pFET is drawn with the same margins as the standard one.
+proc place {name device x y w l} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${device} $name w $w l $l nf 1 guard 0
+    if {[string match pfet* $device]} {
+        lassign {0.47 0.5 0.32} margin_x margin_y gate_offset
+    } else {
+        lassign {0.29 0.44 0.275} margin_x margin_y gate_offset
+    }
+    set cx [expr {$x + $l / 2.0 + $margin_x}]
+    set cy [expr {$y + $w / 2.0 + $margin_y}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    set gate [expr {$w / 2.0 + $gate_offset}]
+    return [dict create cx $cx cy $cy w $w l $l \
+        left [expr {$cx - $strip}] right [expr {$cx + $strip}] \
+        top [expr {$cy + $gate}] bottom [expr {$cy - $gate}]]
+}
+
+# Lower left corner that puts the device's centre at height cy.
+proc bottom_for {device w cy} {
+    set margin [expr {[string match pfet* $device] ? 0.5 : 0.44}]
+    return [expr {$cy - $w / 2.0 - $margin}]
+}
+
+# Gate strip joined in metal 1 to the source or drain strip on one side.
+proc tie_gate {device side end} {
+    dict with device {
+        set x [set $side]
+        set y [set $end]
+        set gate_end [expr {$side eq "left" ? $cx - $l / 2.0 + 0.02 : $cx + $l / 2.0 - 0.02}]
+    }
+    rect metal1 [expr {min($x - 0.115, $gate_end)}] [expr {$y - 0.115}] [expr {max($x + 0.115, $gate_end)}] [expr {$y + 0.115}]
+    vwire metal1 $x $cy $y 0.23
+}
+
+# Strip of one device joined to a vertical metal 1 wire at x.
+proc strap {device side x} {
+    set strip [dict get $device $side]
+    set y [dict get $device cy]
+    hwire metal1 $y $strip $x 0.23
+}
+
+# Tap rings drawn by the kit's own guard-ring routine on the box as centre line.
+proc substrate_ring {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::subconn_guard_draw
+}
+
+proc well_ring {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::nwell_draw
+}
+
+# Metal 1 over one side of a ring, with a contact to the ring at each listed height.
+proc ring_tap {x heights} {
+    vwire metal1 $x [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
+    foreach y $heights {
+        via mcon $x $y
+    }
+}
+
+# Joins a list of points on one metal 2 track, with a via 1 at each.
+proc track {y x1 x2 taps} {
+    hwire metal2 $y $x1 $x2
+    foreach x $taps {
+        via via1 $x $y
+    }
+}
+
+# Gate contact taken up in metal 1 to a track above it.
+proc gate_up {device y} {
+    set x [dict get $device cx]
+    vwire metal1 $x [dict get $device top] $y 0.23
+    via via1 $x $y
+}
+
+# TRACKS
+# Vertical metal 1 trunks at the left edge, horizontal metal 2 tracks over the devices.
+set trunk_vdda 0.5
+set trunk_vssa 1.2
+set trunk_vsyn 1.9
+set trunk_vg 2.6
+set trunk_copy 3.3
+set trunk_pd 4.0
+set ring_left 5.0
+set device_left 5.6
+set gap 0.8
+
+# INPUT PATH AND PAIR
+# One row in the substrate ring: M1 to M4 in series from vssa to tail, then the pair M5 (A)
+# and M6 (B), each split in two W=8 halves as D A B B A D. Every unit has its source on the left.
+set cy_input 6.24
+set x $device_left
+set input {}
+foreach name {M1 M2 M3 M4} w {4 8 4 4} l {1 2 1 1} {
+    lappend input [place $name nfet_01v8 $x [bottom_for nfet $w $cy_input] $w $l]
+    set x [expr {$x + $l + 0.58 + $gap}]
+}
+foreach left [lrange $input 0 end-1] right [lrange $input 1 end] {
+    hwire metal1 $cy_input [dict get $left right] [dict get $right left] 0.23
+}
+
+set x [expr {$x + 0.4}]
+set pair {}
+foreach role {D A B B A D} column {0 1 2 3 4 5} {
+    set unit [place ${role}pair_$column nfet_01v8 $x [bottom_for nfet 8 $cy_input] 8 2]
+    lappend pair [list $role $unit]
+    set x [expr {$x + 2.58 + $gap}]
+}
+set pair_right [expr {$x - $gap}]
+
+set y_vssa [expr {$cy_input - 1.5}]
+set y_vdda [expr {$cy_input - 0.5}]
+set y_vsyn [expr {$cy_input + 0.5}]
+set y_tail [expr {$cy_input + 1.5}]
+set y_vg [dict get [lindex $pair 0 1] top]
+set taps_vssa [list $trunk_vssa $ring_left [dict get [lindex $input 0] left]]
+set taps_vdda [list $trunk_vdda]
+set taps_vsyn [list $trunk_vsyn]
+set taps_tail [list [dict get [lindex $input end] right]]
+set taps_vg [list $trunk_vg]
+foreach entry $pair {
+    lassign $entry role unit
+    switch $role {
+        A {
+            tie_gate $unit right top
+            lappend taps_vsyn [dict get $unit right]
+            lappend taps_tail [dict get $unit left]
+        }
+        B {
+            lappend taps_vdda [dict get $unit right]
+            lappend taps_tail [dict get $unit left]
+            lappend taps_vg [dict get $unit cx]
+        }
+        D {
+            tie_gate $unit left bottom
+            lappend taps_vssa [dict get $unit left] [dict get $unit right]
+        }
+    }
+}
+track $y_vssa $trunk_vssa [lindex $taps_vssa end] $taps_vssa
+track $y_vdda $trunk_vdda [lindex $taps_vdda end] $taps_vdda
+track $y_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
+track $y_tail [lindex $taps_tail 0] [lindex $taps_tail end] $taps_tail
+track $y_vg $trunk_vg [lindex $taps_vg end] $taps_vg
+
+# input gates, each on its own track to the left edge
+set gate_tracks {}
+set y [expr {$cy_input + 5.3}]
+foreach device $input name {spike_in vb_w pd_b rst_b} {
+    gate_up $device $y
+    hwire metal2 $y 0 [dict get $device cx]
+    dict set gate_tracks $name $y
+    set y [expr {$y + 0.8}]
+}
+via via1 $trunk_pd [dict get $gate_tracks pd_b]
+
+# MIRROR
+# M14 (W=2.8) and M15 (W=2) side by side, sources on the left.
+set cy_mirror [expr {$cy_input + 10.1}]
+set m14 [place M14 nfet_01v8 $device_left [bottom_for nfet 2.8 $cy_mirror] 2.8 8]
+set m15 [place M15 nfet_01v8 [expr {$device_left + 8.58 + 1.0}] [bottom_for nfet 2 $cy_mirror] 2 8]
+tie_gate $m14 right top
+set y_copy [expr {$cy_mirror + 2.5}]
+vwire metal1 [dict get $m14 right] $cy_mirror $y_copy 0.23
+gate_up $m15 $y_copy
+set y_mirror_vssa [expr {$cy_mirror - 0.5}]
+track $y_mirror_vssa $trunk_vssa [dict get $m15 left] [list $trunk_vssa $ring_left [dict get $m14 left] [dict get $m15 left]]
+track [expr {$cy_mirror + 0.5}] $trunk_vg [dict get $m15 right] [list $trunk_vg [dict get $m15 right]]
+track $y_copy $trunk_copy [dict get $m15 cx] [list $trunk_copy [dict get $m14 right]]
+
+set substrate_top [expr {$cy_mirror + 3.3}]
+set substrate_right [expr {$pair_right + 0.6}]
+substrate_ring $ring_left 1.2 $substrate_right $substrate_top
+ring_tap $ring_left [list $y_vssa $y_mirror_vssa]
+
+# OUTPUT ROW
+# M9 (O), M16 and M17 (G) and M11 (C) as W=8 hvt units, so that their 3:6:4 ratio is held by
+# count, in the order C G O G C G O G C G O G C, whose centroids all fall on the middle unit.
+set well_bottom [expr {$substrate_top + 1.3}]
+set cy_output [expr {$well_bottom + 0.6 + 4.5}]
+set x $device_left
+set output {}
+foreach role [split DCGOGCGOGCGOGCD {}] column [lsearch -all [split DCGOGCGOGCGOGCD {}] *] {
+    lappend output [list $role [place ${role}out_$column pfet_01v8_hvt $x [bottom_for pfet 8 $cy_output] 8 2]]
+    set x [expr {$x + 2.94 + 0.7}]
+}
+set output_right [expr {$x - 0.7}]
+
+set y_out_vdda [expr {$cy_output - 1.5}]
+set y_out_isyn [expr {$cy_output + 1.5}]
+set y_out_vg [dict get [lindex $output 0 1] bottom]
+set y_out_vsyn [dict get [lindex $output 0 1] top]
+set taps_vdda [list $trunk_vdda $ring_left]
+set taps_isyn {}
+set taps_vg [list $trunk_vg]
+set taps_vsyn [list $trunk_vsyn]
+foreach entry $output {
+    lassign $entry role unit
+    if {$role eq "D"} {
+        tie_gate $unit left bottom
+        lappend taps_vdda [dict get $unit left] [dict get $unit right]
+        continue
+    }
+    lappend taps_vdda [dict get $unit left]
+    switch $role {
+        G {
+            tie_gate $unit right bottom
+            lappend taps_vg [dict get $unit cx]
+        }
+        C {
+            lappend taps_isyn [dict get $unit right]
+            lappend taps_vg [dict get $unit cx]
+        }
+        O {
+            lappend taps_isyn [dict get $unit right]
+            lappend taps_vsyn [dict get $unit cx]
+        }
+    }
+}
+track $y_out_vdda $trunk_vdda [lindex $taps_vdda end] $taps_vdda
+track $y_out_isyn 0 [lindex $taps_isyn end] $taps_isyn
+track $y_out_vg $trunk_vg [lindex $taps_vg end] $taps_vg
+track $y_out_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
+
+# PIN COPIES AND POWER-DOWN PULL-UP
+# M12 and M13 with a dummy at each end, sources on the left; M10 after them.
+set cy_copy [expr {$cy_output + 12.5}]
+set x $device_left
+set copies {}
+foreach role {D M M D} name {Dcopy0 M12 M13 Dcopy1} {
+    lappend copies [list $role [place $name pfet_01v8 $x [bottom_for pfet 12 $cy_copy] 12 3.2]]
+    set x [expr {$x + 4.14 + $gap}]
+}
+set m10 [place M10 pfet_01v8 [expr {$x + 0.6}] [bottom_for pfet 0.42 $cy_copy] 0.42 5]
+
+set y_copy_vdda [expr {$cy_copy - 2.0}]
+set y_copy_gain [expr {$cy_copy + 2.0}]
+set y_copy_vbg [dict get [lindex $copies 0 1] top]
+set y_copy_pd [dict get $m10 top]
+set taps_vdda [list $trunk_vdda $ring_left]
+set taps_gain [list $trunk_copy]
+set taps_vbg {}
+foreach entry $copies {
+    lassign $entry role unit
+    lappend taps_vdda [dict get $unit left]
+    if {$role eq "D"} {
+        tie_gate $unit left bottom
+        lappend taps_vdda [dict get $unit right]
+    } else {
+        lappend taps_gain [dict get $unit right]
+        lappend taps_vbg [dict get $unit cx]
+    }
+}
+
+# M10 sits on the vsyn track, and its source reaches the vdda track through a jog clear of its gate.
+set jog [expr {[dict get $m10 left] - 0.7}]
+hwire metal1 $cy_copy $jog [dict get $m10 left] 0.23
+vwire metal1 $jog $cy_copy $y_copy_vdda 0.23
+lappend taps_vdda $jog
+via via1 [dict get $m10 cx] $y_copy_pd
+track $y_copy_vdda $trunk_vdda $jog $taps_vdda
+track $y_copy_gain $trunk_copy [lindex $taps_gain end] $taps_gain
+track $y_copy_vbg 0 [lindex $taps_vbg end] $taps_vbg
+track $cy_copy $trunk_vsyn [dict get $m10 right] [list $trunk_vsyn [dict get $m10 right]]
+track $y_copy_pd $trunk_pd [dict get $m10 cx] [list $trunk_pd]
+
+# LEAK AND MONITOR
+# The stack M7A over M7L, and its copy M8A over M8L beside it. The upper devices have their
+# sources on the left; the middle nodes are joined on the right.
+set cy_lower [expr {$cy_copy + 9.45}]
+set cy_upper [expr {$cy_lower + 4.0}]
+set column_x [list $device_left [expr {$device_left + 20.94 + 1.6}]]
+set leak {}
+foreach x $column_x upper {M7A M8A} lower {M7L M8L} {
+    set low [place $lower pfet_01v8 $x [bottom_for pfet 2.3 $cy_lower] 2.3 20]
+    set high [place $upper pfet_01v8 $x [bottom_for pfet 2.3 $cy_upper] 2.3 20]
+    lappend leak [list $low $high]
+    set join [expr {[dict get $low right] + 0.65}]
+    strap $low right $join
+    strap $high right $join
+    vwire metal1 $join $cy_lower $cy_upper
+    set middle [dict get $low cx]
+    rect metal1 [expr {$middle - 0.3}] [expr {[dict get $low top] - 0.115}] [expr {$middle + 0.3}] [expr {[dict get $high bottom] + 0.115}]
+}
+lassign [lindex $leak 0] m7l m7a
+lassign [lindex $leak 1] m8l m8a
+set y_vbp [expr {($cy_lower + $cy_upper) / 2.0}]
+set y_itau [expr {$cy_lower + 0.5}]
+track [expr {$cy_lower - 0.5}] $trunk_vsyn [dict get $m7l left] [list $trunk_vsyn [dict get $m7l left]]
+track $y_itau 0 [dict get $m8l left] [list [dict get $m8l left]]
+track $y_vbp 0 [dict get $m8l cx] [list [dict get $m7l cx] [dict get $m8l cx]]
+track $cy_upper $trunk_vdda [dict get $m8a left] [list $trunk_vdda $ring_left [dict get $m7a left] [dict get $m8a left]]
+
+set well_top [expr {$cy_upper + 1.65 + 0.6}]
+set well_right [expr {$output_right + 0.6}]
+well_ring $ring_left $well_bottom $well_right $well_top
+ring_tap $ring_left [list $y_out_vdda $y_copy_vdda $cy_upper]
+
+# CAPACITORS
+# C5 (vg) and C1 (vsyn) over the devices, with their tops under the top of the well ring.
+# Their bottom plates are joined in metal 3 and reach the vdda trunk through a tab on the left.
+set cap_top [expr {$well_top - 0.5}]
+set c5_x 6.0
+set c1_x [expr {$c5_x + 27.86 + 2.0}]
+box ${c5_x}um [expr {$cap_top - 26.4}]um ${c5_x}um [expr {$cap_top - 26.4}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C5 w 26 l 26 wmax 26 lmax 26
+box ${c1_x}um [expr {$cap_top - 15.7}]um ${c1_x}um [expr {$cap_top - 15.7}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 15.3 l 15.3 wmax 15.3 lmax 15.3
+
+set bridge [expr {$cap_top - 8.0}]
+rect metal3 [expr {$c5_x + 27.8}] [expr {$bridge - 1.0}] [expr {$c1_x + 0.1}] [expr {$bridge + 1.0}]
+set tab [expr {$cy_output + 6.5}]
+rect metal3 0.2 [expr {$tab - 0.4}] [expr {$c5_x + 0.1}] [expr {$tab + 0.4}]
+via via2 $trunk_vdda $tab
+via via1 $trunk_vdda $tab
+
+# Each top plate leaves over the top edge in metal 4 to a metal 3 island, 1.6 um above
+# the plate so as to keep 1.2 um from the bottom plate and 1.34 um from the capacitor layer.
+set island_vg [expr {$cap_top + 1.6}]
+set island_vsyn [expr {$cap_top + 2.6}]
+foreach x [list $c5_x $c1_x] island [list $island_vg $island_vsyn] trunk [list $trunk_vg $trunk_vsyn] {
+    set centre [expr {$x + 1.2}]
+    rect metal4 [expr {$x + 0.8}] [expr {$cap_top - 0.6}] [expr {$x + 1.6}] [expr {$island + 0.3}]
+    rect metal3 [expr {$x + 0.8}] [expr {$island - 0.3}] [expr {$x + 1.6}] [expr {$island + 0.3}]
+    via via3 $centre $island
+    via via2 $centre $island
+    track $island $trunk $centre [list $trunk $centre]
+}
+
+# TRUNKS
+vwire metal1 $trunk_vdda $y_vdda $cy_upper
+vwire metal1 $trunk_vssa $y_vssa $y_mirror_vssa
+vwire metal1 $trunk_vsyn $y_vsyn $island_vsyn
+vwire metal1 $trunk_vg $y_vg $island_vg
+vwire metal1 $trunk_copy $y_copy $y_copy_gain
+vwire metal1 $trunk_pd [dict get $gate_tracks pd_b] $y_copy_pd
+
+# PORTS
+# In the order of the schematic's subcircuit.
+set ports [list \
+    vdda metal1 $trunk_vdda $y_vdda \
+    vssa metal1 $trunk_vssa $y_vssa \
+    spike_in metal2 0.15 [dict get $gate_tracks spike_in] \
+    vb_w metal2 0.15 [dict get $gate_tracks vb_w] \
+    vb_g metal2 0.15 $y_copy_vbg \
+    vbp metal2 0.15 $y_vbp \
+    pd_b metal2 0.15 [dict get $gate_tracks pd_b] \
+    rst_b metal2 0.15 [dict get $gate_tracks rst_b] \
+    isyn metal2 0.15 $y_out_isyn \
+    itau_mon metal2 0.15 $y_itau]
+set index 1
+foreach {name layer x y} $ports {
+    pin $name $layer $x $y $index
+    incr index
+}
+
+# SAVE
+select top cell
+writeall force
+gds write dpi_synapse.gds
+quit -noprompt
