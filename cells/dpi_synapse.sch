@@ -140,19 +140,3 @@ C {lab_pin.sym} 920 -670 0 0 {name=l78 lab=vsyn}
 C {lab_pin.sym} 880 -700 0 0 {name=l79 lab=pd_b}
 C {lab_pin.sym} 920 -700 0 0 {name=l80 lab=vdda}
 T {power-down pin, long so its off current stays under I_tau/10} 960 -710 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 0 980 0 0 0.4 0.4 {}
-C {capa.sym} 0 1100 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1070 0 0 {name=l81 lab=vsyn}
-C {lab_pin.sym} 0 1130 0 0 {name=l82 lab=vssa}
-C {capa.sym} 200 1100 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1070 0 0 {name=l83 lab=tail}
-C {lab_pin.sym} 200 1130 0 0 {name=l84 lab=vssa}
-C {capa.sym} 400 1100 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1070 0 0 {name=l85 lab=isyn}
-C {lab_pin.sym} 400 1130 0 0 {name=l86 lab=vssa}
-C {capa.sym} 600 1100 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1070 0 0 {name=l87 lab=vg}
-C {lab_pin.sym} 600 1130 0 0 {name=l88 lab=vssa}
-C {capa.sym} 800 1100 0 0 {name=C7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1070 0 0 {name=l89 lab=gain_copy}
-C {lab_pin.sym} 800 1130 0 0 {name=l90 lab=vssa}

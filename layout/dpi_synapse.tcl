@@ -342,7 +342,11 @@ track $cy_upper $trunk_vdda [dict get $m8a left] [list $trunk_vdda $ring_left [d
 
 set well_top [expr {$cy_upper + 1.65 + 0.6}]
 set well_right [expr {$output_right + 0.6}]
-well_ring $ring_left $well_bottom $well_right $well_top
+# Two rings that share a side, so that a tap row runs between the output row and the pin
+# copies and no p-diffusion lies 15 um or more from an n-tap.
+set well_middle [expr {$cy_output + 5.25}]
+well_ring $ring_left $well_bottom $well_right $well_middle
+well_ring $ring_left $well_middle $well_right $well_top
 ring_tap $ring_left [list $y_out_vdda $y_copy_vdda $cy_upper]
 
 # CAPACITORS
