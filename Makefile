@@ -2,7 +2,7 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-FIXTURES := build/subckt/beta_reference.spice
+FIXTURES := build/subckt/beta_reference.spice build/subckt/dpi_membrane.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -42,7 +42,7 @@ build/layout/%.mag: layout/%.tcl
 	@test -s $@ && test -s build/layout/$*.gds
 
 # The picture is committed and must be remade after a layout change.
-pictures: doc/dpi_membrane_layout.png
+pictures: doc/dpi_membrane_layout.png doc/dpi_synapse_layout.png
 
 doc/%_layout.png: build/layout/%.mag scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $@ 900

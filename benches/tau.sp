@@ -5,6 +5,10 @@ Vdda_supply vdda_supply 0 {vdd}
 Vprobe_vdda vdda_supply vdda 0
 
 * REFERENCE
+* The reference and the membrane are fixtures of the synapse's own configuration, simulated from
+* their schematics. Where they are listed cells, their own netlists replace these copies.
+.include $ROOT/build/subckt/beta_reference.spice
+.include $ROOT/build/subckt/dpi_membrane.spice
 Xref vdda 0 0 vdda vbp vbn bias_ok bias_ok_n beta_reference
 
 * BIAS
