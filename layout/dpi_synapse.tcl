@@ -272,20 +272,21 @@ track $y_out_vg $trunk_vg [lindex $taps_vg end] $taps_vg
 track $y_out_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
 
 # PIN COPIES AND POWER-DOWN PULL-UP
-# M12 and M13 with a dummy at each end, sources on the left; M10 after them.
+# M10 next to the ring, to keep vsyn short, then M12 and M13 with a dummy at each end,
+# sources on the left.
 set cy_copy [expr {$cy_output + 12.5}]
-set x $device_left
+set m10 [place M10 pfet_01v8 $device_left [bottom_for pfet 0.42 $cy_copy] 0.42 5]
+set x [expr {$device_left + 5.94 + 1.0}]
 set copies {}
 foreach role {D M M D} name {Dcopy0 M12 M13 Dcopy1} {
     lappend copies [list $role [place $name pfet_01v8 $x [bottom_for pfet 12 $cy_copy] 12 3.2]]
     set x [expr {$x + 4.14 + $gap}]
 }
-set m10 [place M10 pfet_01v8 [expr {$x + 0.6}] [bottom_for pfet 0.42 $cy_copy] 0.42 5]
 
 set y_copy_vdda [expr {$cy_copy - 2.0}]
 set y_copy_gain [expr {$cy_copy + 2.0}]
 set y_copy_vbg [dict get [lindex $copies 0 1] top]
-set y_copy_pd [dict get $m10 top]
+set y_copy_pd [expr {$cy_copy + 1.0}]
 set taps_vdda [list $trunk_vdda $ring_left]
 set taps_gain [list $trunk_copy]
 set taps_vbg {}
@@ -301,13 +302,10 @@ foreach entry $copies {
     }
 }
 
-# M10 sits on the vsyn track, and its source reaches the vdda track through a jog clear of its gate.
-set jog [expr {[dict get $m10 left] - 0.7}]
-hwire metal1 $cy_copy $jog [dict get $m10 left] 0.23
-vwire metal1 $jog $cy_copy $y_copy_vdda 0.23
-lappend taps_vdda $jog
-via via1 [dict get $m10 cx] $y_copy_pd
-track $y_copy_vdda $trunk_vdda $jog $taps_vdda
+# M10 sits on the vsyn track, with its source strapped to the ring's metal.
+hwire metal1 $cy_copy $ring_left [dict get $m10 left] 0.23
+gate_up $m10 $y_copy_pd
+track $y_copy_vdda $trunk_vdda [lindex $taps_vdda end] $taps_vdda
 track $y_copy_gain $trunk_copy [lindex $taps_gain end] $taps_gain
 track $y_copy_vbg 0 [lindex $taps_vbg end] $taps_vbg
 track $cy_copy $trunk_vsyn [dict get $m10 right] [list $trunk_vsyn [dict get $m10 right]]
@@ -350,28 +348,29 @@ well_ring $ring_left $well_middle $well_right $well_top
 ring_tap $ring_left [list $y_out_vdda $y_copy_vdda $cy_upper]
 
 # CAPACITORS
-# C5 (vg) and C1 (vsyn) over the devices, with their tops under the top of the well ring.
+# C1 (vsyn) and C5 (vg) over the devices, with their tops under the top of the well ring.
+# C1 is on the left, near the vsyn trunk, because every femtofarad on vsyn lengthens tau.
 # Their bottom plates are joined in metal 3 and reach the vdda trunk through a tab on the left.
 set cap_top [expr {$well_top - 0.5}]
-set c5_x 6.0
-set c1_x [expr {$c5_x + 27.86 + 2.0}]
+set c1_x 6.0
+set c5_x [expr {$c1_x + 17.16 + 2.0}]
 box ${c5_x}um [expr {$cap_top - 26.4}]um ${c5_x}um [expr {$cap_top - 26.4}]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C5 w 26 l 26 wmax 26 lmax 26
 box ${c1_x}um [expr {$cap_top - 15.7}]um ${c1_x}um [expr {$cap_top - 15.7}]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 15.3 l 15.3 wmax 15.3 lmax 15.3
 
 set bridge [expr {$cap_top - 8.0}]
-rect metal3 [expr {$c5_x + 27.8}] [expr {$bridge - 1.0}] [expr {$c1_x + 0.1}] [expr {$bridge + 1.0}]
-set tab [expr {$cy_output + 6.5}]
-rect metal3 0.2 [expr {$tab - 0.4}] [expr {$c5_x + 0.1}] [expr {$tab + 0.4}]
+rect metal3 [expr {$c1_x + 17.1}] [expr {$bridge - 1.0}] [expr {$c5_x + 0.1}] [expr {$bridge + 1.0}]
+set tab [expr {$cy_copy + 7.6}]
+rect metal3 0.2 [expr {$tab - 0.4}] [expr {$c1_x + 0.1}] [expr {$tab + 0.4}]
 via via2 $trunk_vdda $tab
 via via1 $trunk_vdda $tab
 
 # Each top plate leaves over the top edge in metal 4 to a metal 3 island, 1.6 um above
 # the plate so as to keep 1.2 um from the bottom plate and 1.34 um from the capacitor layer.
-set island_vg [expr {$cap_top + 1.6}]
-set island_vsyn [expr {$cap_top + 2.6}]
-foreach x [list $c5_x $c1_x] island [list $island_vg $island_vsyn] trunk [list $trunk_vg $trunk_vsyn] {
+set island_vsyn [expr {$cap_top + 1.6}]
+set island_vg [expr {$cap_top + 2.6}]
+foreach x [list $c1_x $c5_x] island [list $island_vsyn $island_vg] trunk [list $trunk_vsyn $trunk_vg] {
     set centre [expr {$x + 1.2}]
     rect metal4 [expr {$x + 0.8}] [expr {$cap_top - 0.6}] [expr {$x + 1.6}] [expr {$island + 0.3}]
     rect metal3 [expr {$x + 0.8}] [expr {$island - 0.3}] [expr {$x + 1.6}] [expr {$island + 0.3}]
