@@ -126,12 +126,12 @@ proc gate_up {device y} {
 # Vertical metal 1 trunks at the left edge, horizontal metal 2 tracks over the devices.
 set trunk_vdda 0.5
 set trunk_vssa 1.2
-set trunk_vsyn 1.9
-set trunk_vg 2.6
-set trunk_copy 3.3
-set trunk_pd 4.0
-set ring_left 5.0
-set device_left 5.6
+set trunk_vsyn 2.1
+set trunk_vg 3.0
+set trunk_copy 3.7
+set trunk_pd 4.4
+set ring_left 5.3
+set device_left 5.9
 set gap 0.8
 
 # INPUT PATH AND PAIR
@@ -161,7 +161,7 @@ set y_vssa [expr {$cy_input - 1.5}]
 set y_vdda [expr {$cy_input - 0.5}]
 set y_vsyn [expr {$cy_input + 0.5}]
 set y_tail [expr {$cy_input + 1.5}]
-set y_vg [dict get [lindex $pair 0 1] top]
+set y_vg [expr {[dict get [lindex $pair 0 1] top] + 0.5}]
 set taps_vssa [list $trunk_vssa $ring_left [dict get [lindex $input 0] left]]
 set taps_vdda [list $trunk_vdda]
 set taps_vsyn [list $trunk_vsyn]
@@ -178,6 +178,7 @@ foreach entry $pair {
         B {
             lappend taps_vdda [dict get $unit right]
             lappend taps_tail [dict get $unit left]
+            gate_up $unit $y_vg
             lappend taps_vg [dict get $unit cx]
         }
         D {
@@ -238,7 +239,7 @@ set output_right [expr {$x - 0.7}]
 set y_out_vdda [expr {$cy_output - 1.5}]
 set y_out_isyn [expr {$cy_output + 1.5}]
 set y_out_vg [dict get [lindex $output 0 1] bottom]
-set y_out_vsyn [dict get [lindex $output 0 1] top]
+set y_out_vsyn [expr {[dict get [lindex $output 0 1] top] + 0.5}]
 set taps_vdda [list $trunk_vdda $ring_left]
 set taps_isyn {}
 set taps_vg [list $trunk_vg]
@@ -262,6 +263,7 @@ foreach entry $output {
         }
         O {
             lappend taps_isyn [dict get $unit right]
+            gate_up $unit $y_out_vsyn
             lappend taps_vsyn [dict get $unit cx]
         }
     }
@@ -382,7 +384,7 @@ foreach x [list $c1_x $c5_x] island [list $island_vsyn $island_vg] trunk [list $
 # TRUNKS
 vwire metal1 $trunk_vdda $y_vdda $cy_upper
 vwire metal1 $trunk_vssa $y_vssa $y_mirror_vssa
-vwire metal1 $trunk_vsyn $y_vsyn $island_vsyn
+vwire metal1 $trunk_vsyn $y_vsyn $island_vsyn 0.2
 vwire metal1 $trunk_vg $y_vg $island_vg
 vwire metal1 $trunk_copy $y_copy $y_copy_gain
 vwire metal1 $trunk_pd [dict get $gate_tracks pd_b] $y_copy_pd
