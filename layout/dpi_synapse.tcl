@@ -358,11 +358,11 @@ set c1_x 6.0
 set c5_x [expr {$c1_x + 17.16 + 2.0}]
 box ${c5_x}um [expr {$cap_top - 26.4}]um ${c5_x}um [expr {$cap_top - 26.4}]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C5 w 26 l 26 wmax 26 lmax 26
-box ${c1_x}um [expr {$cap_top - 15.7}]um ${c1_x}um [expr {$cap_top - 15.7}]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 15.3 l 15.3 wmax 15.3 lmax 15.3
+box ${c1_x}um [expr {$cap_top - 14.7}]um ${c1_x}um [expr {$cap_top - 14.7}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 14.3 l 14.3 wmax 14.3 lmax 14.3
 
 set bridge [expr {$cap_top - 8.0}]
-rect metal3 [expr {$c1_x + 17.1}] [expr {$bridge - 1.0}] [expr {$c5_x + 0.1}] [expr {$bridge + 1.0}]
+rect metal3 [expr {$c1_x + 16.1}] [expr {$bridge - 1.0}] [expr {$c5_x + 0.1}] [expr {$bridge + 1.0}]
 set tab [expr {$cy_copy + 7.6}]
 rect metal3 0.2 [expr {$tab - 0.4}] [expr {$c1_x + 0.1}] [expr {$tab + 0.4}]
 via via2 $trunk_vdda $tab

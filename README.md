@@ -16,7 +16,7 @@ A spiking neuron channel for one taxel of an event-based tactile sensor chip, bu
                             pd, rst_mem, mask --> level_shifter (x3) --> vdda domain
 ```
 
-The first cut is complete at transistor level and simulated from schematics. No block is drawn yet.
+The whole channel is built at transistor level. The synapse and the membrane are drawn in Magic, and the channel is judged with their extracted netlists. The other blocks are simulated from their schematics.
 
 ## Results
 
