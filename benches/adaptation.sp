@@ -22,7 +22,7 @@ Xdrive isyn vb_drive vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1
 * CHANNEL CORE
 * Control inputs sit at their inactive levels: pd, rst and mask low, their complements at vdda.
 Xmem vdda 0 vbp vbn isyn vmem 0 0 bias_ok_n refr dpi_membrane
-Xspike vdda 0 vbp vbn vmem vb_th vdda bias_ok 0 vdda 0 fire_n spike spike_out spike_generator
+Xspike vdda 0 vbp vbn vmem vb_th vdda bias_ok 0 bias_ok_n 0 vdda 0 fire_n spike spike_out spike_generator
 Xadapt vdda 0 vbp vbn spike vb_adw 0 vdda isyn refr dpi_adaptation
 Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
 
@@ -35,14 +35,14 @@ Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
 .option method=gear
 
 * The weighted record is long enough for eleven spikes at ss_cold, where the eleventh comes
-* near 16.8 ms. At tt it comes near 14.4 ms.
+* near 18.1 ms. At tt it comes near 14.4 ms.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(spike_out) v(xadapt.vadapt) v(vb_adw)
 
 * TYPICAL WEIGHT
-tran 1u 18m 0 5u
+tran 1u 20m 0 5u
 wrdata adaptation_on.txt v(spike_out) v(xadapt.vadapt) v(vb_adw)
 
 * WEIGHT AT ZERO

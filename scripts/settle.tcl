@@ -3,6 +3,9 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 namespace eval settle {
     variable band 0.05
     variable final_share 0.1
+    # An input edge couples about 15 pA into the monitor for 10 ns through the drawn cell's
+    # wiring, so the current is read as an ammeter would, averaged over the last 10 us.
+    variable span 10e-6
 }
 
 # RELEASE TIME
@@ -22,6 +25,29 @@ proc settle::release_time {waves release} {
         error "$release never falls, so it marks no release"
     }
     return [lindex $falls 0]
+}
+
+# AVERAGING
+# The trailing mean over span, on a grid of span/10 from the first time plus span.
+proc settle::smooth {times values span} {
+    if {$span <= 0} {
+        error "the averaging span must be positive"
+    }
+    set start [expr {[lindex $times 0] + $span}]
+    set end [lindex $times end]
+    if {$start >= $end} {
+        error "the record is shorter than the averaging span"
+    }
+    set step [expr {$span / 10.0}]
+    set grid {}
+    set means {}
+    set count [expr {int(($end - $start) / $step)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {min($start + $index * $step, $end)}]
+        lappend grid $time
+        lappend means [waveform::average $times $values [expr {$time - $span}] $time]
+    }
+    return [list $grid $means]
 }
 
 # SETTLING
@@ -84,8 +110,9 @@ proc settle::main {arguments} {
     }
     set waves [waveform::read $path]
     set times [waveform::column $waves time]
-    set values [waveform::column $waves $current]
-    lassign [measure $times $values [release_time $waves $release]] settling final
+    variable span
+    lassign [smooth $times [waveform::column $waves $current] $span] grid means
+    lassign [measure $grid $means [release_time $waves $release]] settling final
     waveform::figure ${prefix}settle_us [expr {$settling * 1e6}]
     waveform::figure ${prefix}final_na [expr {$final * 1e9}]
 }

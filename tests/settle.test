@@ -105,14 +105,34 @@ test settle-usage {too few arguments fail} -body {
     settle::main {wake.txt current}
 } -returnCodes error -match glob -result {usage*}
 
+# The trailing 10 us mean reads the true 149.8 us about 5 us late.
 test settle-figures {the script prints microseconds and nanoamperes under the prefix} -body {
     set path [write_record figures.txt 1e-3 2.5e-3 {3e-9 * (1 - exp(-$t / 50e-6))}]
     exec [info nameofexecutable] [file join $root scripts settle.tcl] $path current 1e-3 unit
-} -result "unit_settle_us = 149.787\nunit_final_na = 3"
+} -result "unit_settle_us = 154.872\nunit_final_na = 3"
 
 test settle-script-fails {the script exits non-zero on a record that never settles} -body {
     set path [write_record ramp_script.txt 1e-3 2.5e-3 {1e-9 + 2e-6 * $t}]
     exec [info nameofexecutable] [file join $root scripts settle.tcl] $path current 1e-3
 } -returnCodes error -match glob -result {*not settled*}
+
+# AVERAGING
+test smooth-spike {a 10 ns step of 15 pA on 0.2 nA, as an input edge gives, moves the 10 us mean by 0.015 pA} -body {
+    set times {0 1e-5 2e-5 2.000001e-5 2.001e-5 2.0011e-5 3e-5 5e-5}
+    set values {2e-10 2e-10 2e-10 2.15e-10 2.15e-10 2e-10 2e-10 2e-10}
+    lassign [settle::smooth $times $values 1e-5] grid means
+    format %.3f [expr {1e12 * ([tcl::mathfunc::max {*}$means] - 2e-10)}]
+} -result {0.016}
+
+test smooth-step {a step shows in the mean one span later at the latest} -body {
+    set times {0 1e-4 1.0001e-4 3e-4}
+    set values {1e-9 1e-9 2e-9 2e-9}
+    lassign [settle::smooth $times $values 1e-5] grid means
+    list [format %.3e [waveform::value_at $grid $means 0.99e-4]] [format %.3e [waveform::value_at $grid $means 1.11e-4]]
+} -result {1.000e-09 2.000e-09}
+
+test smooth-short {a record shorter than the span fails} -body {
+    settle::smooth {0 1e-6} {1 1} 1e-5
+} -returnCodes error -match glob -result {*shorter*}
 
 cleanupTests
