@@ -53,13 +53,25 @@ Layout
 - **A floating device half.** The first membrane extraction showed 5 pFETs against 4, because the vssa strap up the left edge stopped at the first row. It now runs to the last vssa track.
 - **Via enclosure.** The 0.26 um contact squares left 0.055 um of metal round each cut, and both DRC decks flagged the vias. The via procedure now adds pads of 0.32 to 0.38 um.
 - **Wire-load capacitors refused by LVS.** The estimated wire loads are ideal elements, so they leave a cell's schematic once it is drawn.
+- **Tap distance in the synapse.** Magic's LU.3 rule flagged the pin copies' p-diffusion at 15 um or more from an n-tap. The well ring was split into two rings that share a side.
+- **Extraction lengthens τ by about 10%.** On the first synapse layout vsyn carried 68.8 fF of wiring, and τ at ss_cold read 138.8 us in the synapse's configuration and 142.2 us in the channel's. Moving C1 beside the vsyn trunk and M10 beside the ring brought the wiring to 59.5 fF. The MIM was then cut from 15.3 to 14.3 um so that the extracted τ sits inside its limits in both configurations: 75.4 to 124.9 us in the synapse's and 80.1 to 129.3 us in the channel's (`signoff sim ... tau`, commit e97fbb1). The schematic alone now reads τ a few percent under 70 us at ff_hot, so the schematic no longer keeps a 5% margin at that end. Only the extracted figure is judged.
+- **Pin coupling after extraction.** The drawn synapse couples the vb_g pin to vsyn (0.4 fF), to the copies' drain (2.6 fF) and to vg (0.3 fF). The pin swing over 1 to 20 kHz rose from under 1 uV on the schematic to 0.56 to 0.99 mV, against the project's 1 mV row (CI run at commit e97fbb1, worst at ff_hot). Shielding the vb_g track is the next step if it grows.
 - **MIM counted twice.** Magic's extraction here counts the overlap of a MIM's plates as wiring capacitance as well as the device. On the membrane that is about 84 fF, 4.3% of its capacitor, so the extracted τ_mem reads about 4% long (1325.7 against 1246.2 us at tt). The extraction setup is the kit's, so the figures are given as extracted.
+
+- **spike_out at mid-rail in power-down (C5).** Entering power-down on an output pulse left spike_out at 0.86 to 0.89 V at tt and 1.03 to 1.05 V at ff_hot, because the starved output stage lost its bias. Two unstarved nFETs (W=0.5 L=1, gates mask_a and bias_ok_n) now pull it to vssa. They conduct only while the output pFET is already off. `signoff sim signoff/channel.toml powerdown` then reads at most 0.00018 of vdda at every corner and both vccd levels.
 
 Benches
 -------
 
 - **Mismatch record too short.** With an 8 ms record, sample 11 of the mismatch run gave only ten output spikes after the mask (first at 1.26 ms, intervals of 0.68 ms), so its rate could not be taken and the row had no value (signoff run). The record now runs to 12 ms, and all 30 samples give a rate (1483 to 1924 Hz, σ/μ of 6.6%).
 - **CPU above the plan's budget.** The 30 mismatch samples took 31.5 CPU-minutes (`signoff sim` of the mismatch bench), about 1 CPU-minute per sample of 12 ms, twice the plan's 0.5 CPU-minute budget. The whole CI run still stays near 5 minutes on 8 cores.
+
+- **Start-up counted too early (C6).** Counting events until I_tau first reached 80% ended while vdda was still rising. Events are now counted from the start of the ramp to 300 us after its end, and a 10 ms ramp was added. On the first-cut synapse both rows failed (1 event at tt and ff_hot on the fast ramp, 13 and 6 on the slow one), because bias_ok releases about 100 us after a fast ramp and near 0.75 V of vdda on a slow one. With the reworked synapse they read 0 at every corner, but only because its gain node takes milliseconds to settle after a power-up. The power-on hold that would make bias_ok itself hold the channel is not built, so the fault on bias_ok is not planted (pending item startup_fault).
+- **Reference dead under a slow ramp.** With a 10 ms vdda ramp at ff_hot the reference never starts (I_tau 1.8 pA at the end of the run). Its start node, coupled to vdda by a MIM, never rises above 0.18 V, so the kick never turns on. The default gmin gives the same result. The locked ref_startup row uses only the fast ramp. The row startup_slow_itau shows it and stands in the pending list.
+- **Numerical ringing on I_tau (C10).** With the trapezoidal rule the I_tau probe alternates by tens to hundreds of nA from step to step after a pd release, while vbp moves by microvolts, and a drain-gate dip precedes the main peak. The reference-step rows therefore read vbp. A rerun at a 0.05 us step gave the same overshoot (0.07% at ss_cold, 0.01% at ff_hot) and no swings.
+- **gmin in the channel's benches.** The lower gmin moved pd_current at tt from 0.088 to 0.013 nA on the first cut, so about 75 pA of the earlier figure was gmin.
+- **Monitor coupled to input edges.** With the synapse drawn, each input edge couples about 15 pA into itau_mon for 10 ns, which is outside the 5% band of the wake measurement. The wake figure is now read through a trailing 10 us mean, as an ammeter reads a monitor. That reads a settling about 5 us late (tests/settle.test). The wake bench at ss_cold gives 231 us at commit 4f9e86b.
+- **Adaptation record short at ss_cold.** With the reworked channel, the eleventh spike of the adaptation bench at ss_cold came near 18.1 ms, after the end of the 18 ms record. The record is now 20 ms.
 
 Sequencer, co-simulation and level shifter
 -------------------------------------------
