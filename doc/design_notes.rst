@@ -54,7 +54,7 @@ Layout
 - **Via enclosure.** The 0.26 um contact squares left 0.055 um of metal round each cut, and both DRC decks flagged the vias. The via procedure now adds pads of 0.32 to 0.38 um.
 - **Wire-load capacitors refused by LVS.** The estimated wire loads are ideal elements, so they leave a cell's schematic once it is drawn.
 - **Tap distance in the synapse.** Magic's LU.3 rule flagged the pin copies' p-diffusion at 15 um or more from an n-tap. The well ring was split into two rings that share a side.
-- **Extraction lengthens τ by about 10%.** On the first synapse layout vsyn carried 68.8 fF of wiring, and τ at ss_cold read 138.8 us in the synapse's configuration and 142.2 us in the channel's. Moving C1 beside the vsyn trunk and M10 beside the ring brought the wiring to 59.5 fF. The MIM was then cut from 15.3 to 14.3 um so that the extracted τ sits inside its limits in both configurations: 75.4 to 124.9 us in the synapse's and 80.1 to 129.3 us in the channel's (`signoff sim ... tau`, commit e97fbb1). The schematic alone now reads τ a few percent under 70 us at ff_hot, so the schematic no longer keeps a 5% margin at that end. Only the extracted figure is judged.
+- **Extraction lengthens τ by about 10%.** On the first synapse layout vsyn carried 68.8 fF of wiring, and τ at ss_cold read 138.8 us in the synapse's configuration and 142.2 us in the channel's. Moving C1 beside the vsyn trunk and M10 beside the ring brought the wiring to 59.5 fF. The MIM was then cut from 15.3 to 14.3 um so that the extracted τ sits inside its limits in both configurations: 75.4 to 124.9 us in the synapse's and 80.1 to 129.3 us in the channel's (`signoff sim ... tau`, commit e97fbb1). The schematic alone now reads 66.97 us at ff_hot (`signoff sim signoff/dpi_synapse.toml tau --corner ff_hot --schematic`), under the 70 us limit, so review case C4's 5% margin on the schematic is not kept at that end. Only the extracted figure is judged, and it keeps 7.7% in the synapse's configuration.
 - **Pin coupling after extraction.** The drawn synapse couples the vb_g pin to vsyn (0.4 fF), to the copies' drain (2.6 fF) and to vg (0.3 fF). The pin swing over 1 to 20 kHz rose from under 1 uV on the schematic to 0.56 to 0.99 mV, against the project's 1 mV row (CI run at commit e97fbb1, worst at ff_hot). Shielding the vb_g track is the next step if it grows.
 - **MIM counted twice.** Magic's extraction here counts the overlap of a MIM's plates as wiring capacitance as well as the device. On the membrane that is about 84 fF, 4.3% of its capacitor, so the extracted τ_mem reads about 4% long (1325.7 against 1246.2 us at tt). The extraction setup is the kit's, so the figures are given as extracted.
 
