@@ -117,7 +117,7 @@ The first cut was reviewed after it met 12 of 17 rows at typical. Its netlists a
    * - C4
      - τ sat 2% inside its window at both ends.
      - high
-     - τ centred near 98 us. The gate capacitance that the reworked synapse adds on vsyn narrowed the spread from 1.92 to 1.66.
+     - The gate capacitance that the reworked synapse adds on vsyn narrowed the spread from 1.92 to 1.66 on the schematic. Extraction adds about 10%, so the MIM was sized for the extracted cell: 80.1 to 129.3 us in the channel, 75.4 to 124.9 us in the synapse's configuration. The schematic then reads 66.97 us at ff_hot, so the 5% margin on the schematic is not kept (pending item tau_schematic_margin).
      - tau_syn at every corner, on the extracted synapse once drawn
    * - C5
      - spike_out was undriven in power-down and sat at mid-rail for milliseconds.
