@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout pictures sim test check signoff clean
+.PHONY: all netlists rtl layout pictures sim test check signoff crossings clean
 
 all: netlists rtl layout
 
@@ -66,6 +66,11 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all check signoff
+
+# CROSSINGS
+# Corners outside CI's three, run by hand before the corners are closed and never by CI.
+crossings: all
+	python3 crossings/run.py
 
 clean:
 	rm -rf build
