@@ -4,6 +4,7 @@ Usage: python3 crossings/run.py [BENCH ...]
 """
 
 import concurrent.futures
+import csv
 import pathlib
 import re
 import subprocess
@@ -35,6 +36,14 @@ def ci_rows():
     for row in rows.values():
         by_figure.setdefault(row["figure"], []).append(row)
     return by_figure
+
+
+def stale_rows(config, rows):
+    """Copied rows that no longer equal a row of CI that holds at every corner."""
+    every = {(row["name"], row["figure"], row.get("min"), row.get("max"))
+             for rows_of in rows.values() for row in rows_of if not row.get("corners")}
+    return [row["name"] for row in config.get("spec", [])
+            if (row["name"], row["figure"], row.get("min"), row.get("max")) not in every]
 
 
 def bounds(row):
@@ -74,28 +83,47 @@ def simulate(bench, corner):
     return bench, corner, " ".join(command), done.returncode, done.stdout + done.stderr
 
 
-def figures(bench, corner, output):
-    """The figures from signoff's line 'BENCH CORNER: name=value, ...', or None if the run broke."""
+def figures(bench, corner, output, folder, config):
+    """Figures from signoff's line 'BENCH CORNER: name=value, ...' and its values.csv, or None if the run broke.
+
+    signoff sim prints at most 30 figures on that line and ends it with 'and N more', so the
+    copied rows' figures are taken from values.csv, where none is left off.
+    """
+    found, left_off = None, 0
     for line in output.splitlines():
         match = re.fullmatch(rf"{re.escape(bench)} {re.escape(corner)}: (.*)", line.strip())
         if not match:
             continue
+        words = match.group(1).split(", ")
+        if more := re.fullmatch(r"(.*) and (\d+) more", words[-1]):
+            words[-1], left_off = more.group(1), int(more.group(2))
         found = {}
-        for word in match.group(1).split(", "):
+        for word in words:
             name, equals, value = word.partition("=")
-            if not equals or not re.fullmatch(r"[\w.]+", name):
-                return None
+            if not equals or not re.fullmatch(r"\w+", name):
+                return None, 0
             try:
                 found[name] = float(value)
             except ValueError:
                 found[name] = None
-        return found
-    return None
+    if found is None:
+        return None, 0
+    figure_of = {row["name"]: row["figure"] for row in config.get("spec", [])}
+    table = folder / "spec" / "values.csv"
+    for entry in csv.DictReader(table.open()) if table.exists() else []:
+        figure = figure_of.get(entry["row"], "")
+        if figure.startswith(bench + ".") and entry["where"] == corner:
+            found[figure.split(".", 1)[1]] = float(entry["value"])
+    return found, left_off
 
 
 def main(chosen):
-    corners = [corner["name"] for corner in tomllib.loads(pathlib.Path(CONFIG).read_text())["corner"]]
+    config = tomllib.loads(pathlib.Path(CONFIG).read_text())
+    corners = [corner["name"] for corner in config["corner"]]
     rows = ci_rows()
+    if stale := stale_rows(config, rows):
+        print(f"rows of {CONFIG} that differ from signoff/: {', '.join(stale)}")
+        return 1
     OUT.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in chosen for corner in corners]
     with concurrent.futures.ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:
@@ -105,7 +133,7 @@ def main(chosen):
     lines = ["| Corner | Figure | Value | Unit | CI limit | Result |", "|---|---|---|---|---|---|"]
     broken, missed = [], []
     for bench, corner, command, status, output in sorted(results, key=lambda one: (corners.index(one[1]), chosen.index(one[0]))):
-        found = figures(bench, corner, output) if status == 0 else None
+        found, left_off = figures(bench, corner, output, OUT / bench / corner, config)
         if found is None:
             reason = next((line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")), output.strip()[-300:])
             broken.append((command, reason))
@@ -113,6 +141,8 @@ def main(chosen):
             lines.append(f"| {corner} | {bench} | | | | RUN FAILED |")
             continue
         print(f"{corner:20} {bench:16} {command}")
+        if left_off:
+            print(f"{'':20} {left_off} figures without a row are left off by signoff sim; see {OUT / bench / corner}/spec")
         expected = {row["figure"].split(".", 1)[1] for rows_of in rows.values() for row in rows_of
                     if row["figure"].startswith(bench + ".") and not row.get("corners")}
         for name in sorted(expected - set(found)):
