@@ -73,6 +73,106 @@ Benches
 - **Monitor coupled to input edges.** With the synapse drawn, each input edge couples about 15 pA into itau_mon for 10 ns, which is outside the 5% band of the wake measurement. The wake figure is now read through a trailing 10 us mean, as an ammeter reads a monitor. That reads a settling about 5 us late (tests/settle.test). The wake bench at ss_cold gives 231 us at commit 4f9e86b.
 - **Adaptation record short at ss_cold.** With the reworked channel, the eleventh spike of the adaptation bench at ss_cold came near 18.1 ms, after the end of the 18 ms record. The record is now 20 ms.
 
+Crossings
+---------
+
+The three CI corners put every range at the same end. Before the corners are closed, the shortest bench of each block is run once at six crossings of the ranges with `make crossings`, which CI never runs. crossings/channel_crossings.toml holds the channel's cells and benches, these corners and copies of the CI rows that hold at every corner. crossings/run.py stops if a copy no longer equals its row in signoff/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda
+     - vccd
+     - Temperature
+     - Passives
+     - xhigh_tc
+   * - ss_res_low
+     - ss
+     - 1.8 V
+     - 1.8 V
+     - 27 C
+     - low
+     - 0.9954
+   * - ff_res_high
+     - ff
+     - 1.8 V
+     - 1.8 V
+     - 27 C
+     - high
+     - 0.9948
+   * - ff_hot_low_supply
+     - ff
+     - 1.62 V
+     - 1.62 V
+     - 70 C
+     - typical
+     - 0.8943
+   * - ss_cold_high_supply
+     - ss
+     - 1.98 V
+     - 1.98 V
+     - 0 C
+     - typical
+     - 1.0634
+   * - vccd_high
+     - tt
+     - 1.62 V
+     - 1.98 V
+     - 27 C
+     - typical
+     - 0.9951
+   * - vccd_low
+     - tt
+     - 1.98 V
+     - 1.62 V
+     - 27 C
+     - typical
+     - 0.9951
+
+The first run of `make crossings` (at commit cf76981, synapse and membrane extracted) gave these ranges over the six corners. Every figure with a CI row met it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Least
+     - Greatest
+   * - Synaptic τ
+     - 70 to 140 us
+     - 82.9 us (ss_res_low)
+     - 123.4 us (ff_res_high)
+   * - Membrane τ
+     - 800 to 2000 us
+     - 1111 us (ss_res_low)
+     - 1501 us (ff_res_high)
+   * - Reference overshoot
+     - at most 10%
+     - 0.02%
+     - 0.08%
+   * - Release to mask fall
+     - 520 to 580 us
+     - 545.9 us
+     - 545.9 us
+   * - Worst shifter current
+     - at most 100 pA
+     - 2.7 pA
+     - 5.6 pA (ff_hot_low_supply)
+   * - Output rate, 5 kHz input
+     - 500 to 2000 Hz
+     - 700 Hz (ss_cold_high_supply)
+     - 1100 Hz (ff_hot_low_supply)
+   * - Active power
+     - 40 nW at tt
+     - 26.2 nW (vccd_high)
+     - 33.4 nW (vccd_low)
+
+- **Adaptation bench out of step.** In that run the adaptation bench did not run at any corner, because the spike generator had gained mask_a and bias_ok_n and the bench still passed its old port list. With the bench mended and its record at 20 ms, `signoff sim crossings/channel_crossings.toml adaptation` at commit 4f9e86b plus the merge of the crossings gives an interval growth of 1.42 to 1.59 and a spread at zero weight of 0.09 to 0.63% over the six corners.
+- **signoff sim cuts its figure line.** It prints at most 30 figures on a line, so crossings/run.py takes the rows' figures from values.csv.
+- **Input amplitude at vccd_low.** The channel bench drives spike_in with fixed 1.8 V pulses, as the input events are specified, so at vccd_low they are 0.18 V above vccd. No figure moved.
+
 Sequencer, co-simulation and level shifter
 -------------------------------------------
 
