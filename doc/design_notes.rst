@@ -31,7 +31,7 @@ Synapse
 - **Residual bend over the corners.** With the kick and offset removed, the mean still bent by up to 10% at ss_cold (20 kHz low) and by a few percent the other way at ff_hot, even with an ideal gain node. The shape moved with the pair's length and with the flavour of the output device, so we take it as a mismatch of the pair's and the output's exponential slopes over the corners (inferred from these runs, not measured device by device). An hvt output and hvt gain-node diodes gave the smallest spread of the options tried (standard pFET 10.1% at ss_cold; lvt pair 27%; pair bodies on the tail 12 to 13% with a 90 mV kick through the well).
 - **Gain raised for 1 kHz.** With the adaptation sized (next section), 1 kHz at 5 kHz input needs about 1.5 nA of mean synaptic current. I_w is 1.5 uA and I_g 48 pA, and the mirror into vg is 2/2.8, which centres the mean law. `signoff sim signoff/channel.toml linearity` at commit 02c8ec0 gives 2.4, 4.9 and 1.5% from the line at tt, ss_cold and ff_hot, a mean-law ratio of 1.08, 1.02 and 1.09, and a pin swing under 1 uV. The channel bench at the same commit fires at 1000, 1000 and 1100 Hz with 30.2 nW at tt.
 - **τ centred (C4).** The larger pair and output added gate capacitance on vsyn and τ read 107 us at tt. The MIM went from 15.7 to 15.3 um. The tau bench at commit 02c8ec0 gives 97.8, 126.7 and 76.2 us at tt, ss_cold and ff_hot, 9.5% and 8.9% inside the limits. The spread ratio is 1.66, down from 1.92, mostly because gate capacitance now forms a larger share of C. The resistor's tempco is now in the netlist (next item), so no restore is applied.
-- **Resistor tempco (C7).** Every res_xhigh_po segment of the reference has L = 110 um × xhigh_tc. On the first-cut synapse the tau bench then read 71.57 us at ff_hot against 71.6 us restored, so the restore was dropped from the measurement. Every other row now sees R(T). On the first-cut circuits the reference's current moved as the factor says: ref_startup went from 0.206 to 0.204 nA at ss_cold and from 0.297 to 0.295 nA at ff_hot with the lower gmin and the scaled resistor together (startup bench of the merged benches), and from there to 0.191 and 0.328 nA once the reworked synapse's monitor was in place. The rates, power and wake time moved in the same commits as the synapse's rework, so their share from the tempco alone was not separated.
+- **Resistor tempco (C7).** Every res_xhigh_po segment of the reference has L = 110 um × xhigh_tc. On the first-cut synapse the tau bench then read 71.57 us at ff_hot against 71.6 us restored, so the restore was dropped from the measurement. Every other row now sees R(T). The reference's current moved as the factor says: the startup bench at gmin = 1e-15 read 0.204 and 0.295 nA at ss_cold and ff_hot without the scaled resistor, and 0.191 and 0.328 nA with it (1/1.067 and 1/0.901 of the former). The leak copies and the wake, rate and power figures moved in the same commits as the synapse's rework, so the tempco's share of those was not separated.
 - **Power-up of the gain node.** The hold capacitor is to vdda, so at a first power-up vg starts near vdda and the mirror pulls it down at about 1.5 I_g, some milliseconds before the gain is final. In power-down the gain node stays biased, so a wake-up does not repeat this.
 
 Membrane, spike generator and adaptation
