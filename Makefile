@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 FIXTURES := build/subckt/beta_reference.spice build/subckt/dpi_membrane.spice
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -34,7 +34,7 @@ build/subckt/%.spice: cells/%.sch
 # Magic exits 0 when a script fails, so the log and the outputs are checked instead.
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/helpers.tcl
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
