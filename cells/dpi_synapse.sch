@@ -77,18 +77,48 @@ C {lab_pin.sym} 120 -320 0 0 {name=l38 lab=gain_copy}
 C {lab_pin.sym} 80 -350 0 0 {name=l39 lab=vb_g}
 C {lab_pin.sym} 120 -350 0 0 {name=l40 lab=vdda}
 T {pin copy, second unit} 160 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=M14 W=2.8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -280 0 0 {name=l41 lab=gain_copy}
-C {lab_pin.sym} -280 -220 0 0 {name=l42 lab=vssa}
-C {lab_pin.sym} -320 -250 0 0 {name=l43 lab=gain_copy}
-C {lab_pin.sym} -280 -250 0 0 {name=l44 lab=vssa}
-T {mirror input, 2.8/2 of M15. Centres the mean law over the corners} -240 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=M15 W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -280 0 0 {name=l45 lab=vg}
-C {lab_pin.sym} 120 -220 0 0 {name=l46 lab=vssa}
-C {lab_pin.sym} 80 -250 0 0 {name=l47 lab=gain_copy}
-C {lab_pin.sym} 120 -250 0 0 {name=l48 lab=vssa}
-T {mirror output, L = 8 for a small drain-voltage error} 160 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -250 0 0 {name=M14A W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -280 0 0 {name=l14ad lab=gain_copy}
+C {lab_pin.sym} -280 -220 0 0 {name=l14as lab=vssa}
+C {lab_pin.sym} -320 -250 0 0 {name=l14ag lab=gain_copy}
+C {lab_pin.sym} -280 -250 0 0 {name=l14ab lab=vssa}
+T {mirror input, four units of M15A to hold 4:3 by count} -240 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=M14B W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -280 0 0 {name=l14bd lab=gain_copy}
+C {lab_pin.sym} 120 -220 0 0 {name=l14bs lab=vssa}
+C {lab_pin.sym} 80 -250 0 0 {name=l14bg lab=gain_copy}
+C {lab_pin.sym} 120 -250 0 0 {name=l14bb lab=vssa}
+T {mirror input, second unit} 160 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=M14C W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -280 0 0 {name=l14cd lab=gain_copy}
+C {lab_pin.sym} 520 -220 0 0 {name=l14cs lab=vssa}
+C {lab_pin.sym} 480 -250 0 0 {name=l14cg lab=gain_copy}
+C {lab_pin.sym} 520 -250 0 0 {name=l14cb lab=vssa}
+T {mirror input, third unit} 560 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -250 0 0 {name=M14D W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -280 0 0 {name=l14dd lab=gain_copy}
+C {lab_pin.sym} 920 -220 0 0 {name=l14ds lab=vssa}
+C {lab_pin.sym} 880 -250 0 0 {name=l14dg lab=gain_copy}
+C {lab_pin.sym} 920 -250 0 0 {name=l14db lab=vssa}
+T {mirror input, fourth unit} 960 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -250 0 0 {name=M15A W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -280 0 0 {name=l15ad lab=vg}
+C {lab_pin.sym} 1320 -220 0 0 {name=l15as lab=vssa}
+C {lab_pin.sym} 1280 -250 0 0 {name=l15ag lab=gain_copy}
+C {lab_pin.sym} 1320 -250 0 0 {name=l15ab lab=vssa}
+T {mirror output, L = 8 for a small drain-voltage error} 1360 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -250 0 0 {name=M15B W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -280 0 0 {name=l15bd lab=vg}
+C {lab_pin.sym} 1720 -220 0 0 {name=l15bs lab=vssa}
+C {lab_pin.sym} 1680 -250 0 0 {name=l15bg lab=gain_copy}
+C {lab_pin.sym} 1720 -250 0 0 {name=l15bb lab=vssa}
+T {mirror output, second unit} 1760 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -250 0 0 {name=M15C W=2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -280 0 0 {name=l15cd lab=vg}
+C {lab_pin.sym} 2120 -220 0 0 {name=l15cs lab=vssa}
+C {lab_pin.sym} 2080 -250 0 0 {name=l15cg lab=gain_copy}
+C {lab_pin.sym} 2120 -250 0 0 {name=l15cb lab=vssa}
+T {mirror output, third unit} 2160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -350 0 0 {name=M16 W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 -380 0 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 520 -320 0 0 {name=l50 lab=vg}

@@ -70,6 +70,34 @@ proc bottom_for {device w cy} {
     return [expr {$cy - $w / 2.0 - $margin}]
 }
 
+# The same device turned a quarter turn, for a long-channel unit in a narrow row. The result
+# gives the heights of its source and drain strips, below and above, and the x of its gate
+# strips at left and right.
+proc place_upright {name device x y w l} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${device} $name w $w l $l nf 1 guard 0
+    rotate 90
+    set cx [expr {$x + $w / 2.0 + 0.44}]
+    set cy [expr {$y + $l / 2.0 + 0.29}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    set gate [expr {$w / 2.0 + 0.275}]
+    return [dict create cx $cx cy $cy w $w l $l \
+        source [expr {$cy - $strip}] drain [expr {$cy + $strip}] \
+        gate_left [expr {$cx - $gate}] gate_right [expr {$cx + $gate}]]
+}
+
+# Upright unit with its gate and drain joined to its source, through the gate strip on one side.
+proc short_upright {device side} {
+    dict with device {
+        set x [set gate_$side]
+        set inner [expr {$side eq "left" ? $cx - $w / 2.0 + 0.1 : $cx + $w / 2.0 - 0.1}]
+    }
+    vwire metal1 $x $source $drain 0.23
+    foreach y [list $source $drain] {
+        rect metal1 [expr {min($x - 0.115, $inner)}] [expr {$y - 0.115}] [expr {max($x + 0.115, $inner)}] [expr {$y + 0.115}]
+    }
+}
+
 # Gate strip joined in metal 1 to the source or drain strip on one side.
 proc tie_gate {device side end} {
     dict with device {
@@ -205,21 +233,53 @@ foreach device $input name {spike_in vb_w pd_b rst_b} {
 via via1 $trunk_pd [dict get $gate_tracks pd_b]
 
 # MIRROR
-# M14 (W=2.8) and M15 (W=2) side by side, sources on the left.
-set cy_mirror [expr {$cy_input + 10.1}]
-set m14 [place M14 nfet_01v8 $device_left [bottom_for nfet 2.8 $cy_mirror] 2.8 8]
-set m15 [place M15 nfet_01v8 [expr {$device_left + 8.58 + 1.0}] [bottom_for nfet 2 $cy_mirror] 2 8]
-tie_gate $m14 right top
-set y_copy [expr {$cy_mirror + 2.5}]
-vwire metal1 [dict get $m14 right] $cy_mirror $y_copy 0.23
-gate_up $m15 $y_copy
-set y_mirror_vssa [expr {$cy_mirror - 0.5}]
-track $y_mirror_vssa $trunk_vssa [dict get $m15 left] [list $trunk_vssa $ring_left [dict get $m14 left] [dict get $m15 left]]
-track [expr {$cy_mirror + 0.5}] $trunk_vg [dict get $m15 right] [list $trunk_vg [dict get $m15 right]]
-track $y_copy $trunk_copy [dict get $m15 cx] [list $trunk_copy [dict get $m14 right]]
+# Four input units (A, diode on gain_copy) and three output units (B, drain on vg), upright
+# W=2 L=8, in the order D A B A B A B A D with the sources at the bottom.
+set mirror_bottom [expr {$cy_input + 8.3}]
+set x $device_left
+set mirror {}
+foreach role [split DABABABAD {}] name {Dmirror0 M14A M15A M14B M15B M14C M15C M14D Dmirror1} {
+    lappend mirror [list $role [place_upright $name nfet_01v8 $x $mirror_bottom 2 8]]
+    set x [expr {$x + 2.88 + $gap}]
+}
+set mirror_right [expr {$x - $gap}]
 
-set substrate_top [expr {$cy_mirror + 3.3}]
-set substrate_right [expr {$pair_right + 0.6}]
+set mirror_unit [lindex $mirror 0 1]
+set y_mirror_vssa [dict get $mirror_unit source]
+set y_mirror_gate [dict get $mirror_unit cy]
+set y_copy [expr {[dict get $mirror_unit drain] + 0.6}]
+set y_mirror_vg [expr {$y_copy + 0.7}]
+set taps_vssa [list $trunk_vssa $ring_left]
+set taps_gate [list $trunk_copy]
+set taps_copy [list $trunk_copy]
+set taps_vg [list $trunk_vg]
+foreach entry $mirror {
+    lassign $entry role unit
+    set x [dict get $unit cx]
+    lappend taps_vssa $x
+    switch $role {
+        A {
+            lappend taps_gate [dict get $unit gate_right]
+            vwire metal1 $x [dict get $unit drain] $y_copy 0.23
+            lappend taps_copy $x
+        }
+        B {
+            lappend taps_gate [dict get $unit gate_right]
+            vwire metal1 $x [dict get $unit drain] $y_mirror_vg 0.23
+            lappend taps_vg $x
+        }
+        D {
+            short_upright $unit [expr {$unit eq [lindex $mirror 0 1] ? "left" : "right"}]
+        }
+    }
+}
+track $y_mirror_vssa $trunk_vssa [lindex $taps_vssa end] $taps_vssa
+track $y_mirror_gate $trunk_copy [lindex $taps_gate end] $taps_gate
+track $y_copy $trunk_copy [lindex $taps_copy end] $taps_copy
+track $y_mirror_vg $trunk_vg [lindex $taps_vg end] $taps_vg
+
+set substrate_top [expr {$y_mirror_vg + 0.8}]
+set substrate_right [expr {max($pair_right, $mirror_right) + 0.6}]
 substrate_ring $ring_left 1.2 $substrate_right $substrate_top
 ring_tap $ring_left [list $y_vssa $y_mirror_vssa]
 
@@ -386,7 +446,7 @@ vwire metal1 $trunk_vdda $y_vdda $cy_upper
 vwire metal1 $trunk_vssa $y_vssa $y_mirror_vssa
 vwire metal1 $trunk_vsyn $y_vsyn $island_vsyn 0.2
 vwire metal1 $trunk_vg $y_vg $island_vg
-vwire metal1 $trunk_copy $y_copy $y_copy_gain
+vwire metal1 $trunk_copy $y_mirror_gate $y_copy_gain
 vwire metal1 $trunk_pd [dict get $gate_tracks pd_b] $y_copy_pd
 
 # PORTS
