@@ -192,5 +192,5 @@ The synapse's new gain node, offset copy and hvt output change the block's topol
    * - D6
      - The 2.8 : 2 mirror into the gain node cannot be drawn from equal unit fingers, so it cannot be common-centroid, and it is the largest new mismatch term (about 3.3%).
      - low
-     - Open. Redraw as 4 : 3 units of W=2 L=8 and re-centre the offset copy (pending item gain_mirror_units).
+     - The mirror is now 4 : 3 units of W=2 L=8, drawn as one row D A B A B A B A D with the units turned on end. The ratio rose from 0.714 to 0.75, which lifts the mean law by about 7% (1.05 to 1.09 on the extracted synapse), inside its row.
      - the fixed-seed mismatch run, layout review

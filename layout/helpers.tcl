@@ -64,6 +64,34 @@ proc bottom_for {device w cy} {
     return [expr {$cy - $w / 2.0 - $margin}]
 }
 
+# The same device turned a quarter turn, for a long-channel unit in a narrow row. The result
+# gives the heights of its source and drain strips, below and above, and the x of its gate
+# strips at left and right.
+proc place_upright {name device x y w l} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__${device} $name w $w l $l nf 1 guard 0
+    rotate 90
+    set cx [expr {$x + $w / 2.0 + 0.44}]
+    set cy [expr {$y + $l / 2.0 + 0.29}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    set gate [expr {$w / 2.0 + 0.275}]
+    return [dict create cx $cx cy $cy w $w l $l \
+        source [expr {$cy - $strip}] drain [expr {$cy + $strip}] \
+        gate_left [expr {$cx - $gate}] gate_right [expr {$cx + $gate}]]
+}
+
+# Upright unit with its gate and drain joined to its source, through the gate strip on one side.
+proc short_upright {device side} {
+    dict with device {
+        set x [set gate_$side]
+        set inner [expr {$side eq "left" ? $cx - $w / 2.0 + 0.1 : $cx + $w / 2.0 - 0.1}]
+    }
+    vwire metal1 $x $source $drain 0.23
+    foreach y [list $source $drain] {
+        rect metal1 [expr {min($x - 0.115, $inner)}] [expr {$y - 0.115}] [expr {max($x + 0.115, $inner)}] [expr {$y + 0.115}]
+    }
+}
+
 # Gate strip joined in metal 1 to the source or drain strip on one side.
 proc tie_gate {device side end} {
     dict with device {
