@@ -20,23 +20,23 @@ The whole channel is built at transistor level. The synapse and the membrane are
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone at commit 4f9e86b (2026-12-22), which ran `signoff run` on all three configurations. The synapse and the membrane are simulated from their extracted layouts (capacitance only), every other block from its schematic. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+Figures from the CI run of `.ci/run` on a clean clone at commit 200c6c2 (2026-12-22), which ran `signoff run` on all three configurations. The synapse and the membrane are simulated from their extracted layouts (capacitance only), every other block from its schematic. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Output rate, 5 kHz input, count in 10 ms | 900 Hz | 900 Hz | 1000 Hz | 800 to 1200 at tt, 500 to 2000 at every corner |
-| Output rate, (N−1)/(t_N − t_1) over the same window | 958 Hz | 963 Hz | 1006 Hz | information |
+| Output rate, 5 kHz input, count in 10 ms | 1000 Hz | 1000 Hz | 1100 Hz | 800 to 1200 at tt, 500 to 2000 at every corner |
+| Output rate, (N−1)/(t_N − t_1) over the same window | 1023 Hz | 1031 Hz | 1092 Hz | information |
 | Output spikes while masked | 0 | 0 | 0 | 0 |
-| Active analog power, 5 kHz input | 29.8 nW | 24.0 nW | 38.8 nW | below 40 nW at tt |
+| Active analog power, 5 kHz input | 30.2 nW | 24.4 nW | 39.3 nW | below 40 nW at tt |
 | Quiescent analog power, no input | 11.9 nW | | | below 15 nW at tt (stretch) |
-| Power-down current, vccd 1.62 and 1.98 V | | | 0.30 nA | below 5 nA at ff_hot |
-| spike_out in power-down, share of vdda (worst vccd) | 0.00007 | 0.00010 | 0.00016 | at most 0.1 |
-| Synaptic τ (extracted synapse) | 102.0 us | 129.3 us | 80.1 us | 70 to 140 us |
-| Synaptic τ, synapse's own configuration (extracted) | 96.9 us | 124.8 us | 75.4 us | 70 to 140 us |
+| Power-down current, vccd 1.62 and 1.98 V | | | 0.31 nA | below 5 nA at ff_hot |
+| spike_out in power-down, share of vdda (worst vccd) | 0.00009 | 0.00012 | 0.00017 | at most 0.1 |
+| Synaptic τ (extracted synapse) | 101.2 us | 126.4 us | 79.6 us | 70 to 140 us |
+| Synaptic τ, synapse's own configuration (extracted) | 97.0 us | 125.2 us | 75.3 us | 70 to 140 us |
 | Membrane leak τ, membrane's own configuration (extracted) | 1319 us | 1759 us | 924 us | 800 to 2000 us (project row) |
-| Mean synaptic current, largest deviation from the line, 1 to 20 kHz | 1.8% | 3.9% | 4.1% | below 10% |
-| Mean at 5 kHz over (I_g·I_w/I_tau)·Δt·ν | 1.019 | 0.975 | 1.019 | 0.8 to 1.25 |
-| vb_g pin swing over 1 to 20 kHz | 0.73 mV | 0.56 mV | 0.99 mV | at most 1 mV |
+| Mean synaptic current, largest deviation from the line, 1 to 20 kHz | 2.0% | 4.4% | 4.5% | below 10% |
+| Mean at 5 kHz over (I_g·I_w/I_tau)·Δt·ν | 1.089 | 1.053 | 1.084 | 0.8 to 1.25 |
+| vb_g pin swing over 1 to 20 kHz | 0.71 mV | 0.55 mV | 0.96 mV | at most 1 mV |
 | Interval growth, typical adaptation weight, 1 nA drive | 1.49 | 1.48 | 1.44 | at least 1.3 |
 | Interval spread, adaptation weight at zero | 0.27% | 0.41% | 0.61% | at most 5% |
 | I_tau after a supply ramp from zero | 0.244 nA | 0.191 nA | 0.328 nA | at least 0.15 nA |
@@ -45,10 +45,10 @@ Figures from the CI run of `.ci/run` on a clean clone at commit 4f9e86b (2026-12
 | Output spikes from the start of a vdda ramp to 300 us after it, 100 us and 10 ms ramps | 0, 0 | 0, 0 | 0, 0 | 0 |
 | Output spikes while the mask alone holds a free membrane | 0 | 0 | 0 | 0 |
 | Reference overshoot after a load step, trapezoidal rule | 0.04% | 0.12% | 0.07% | at most 10%, no ringing |
-| Rate σ/μ, 10 kHz input, 30 mismatch samples | 4.7% | | | below 20% |
+| Rate σ/μ, 10 kHz input, 30 mismatch samples | 4.3% | | | below 20% |
 | Sequencer bench failures, unknown outputs | 0, 0 | | | 0, 0 |
 
-The drawn synapse measures 3384 um² and the drawn membrane 1158 um², both clean in DRC (KLayout and Magic) and matching their schematics in LVS. `make crossings` runs the shortest benches at six crossings of the ranges outside CI; its results are in the design notes.
+The drawn synapse measures 3715 um² and the drawn membrane 1158 um², both clean in DRC (KLayout and Magic) and matching their schematics in LVS. `make crossings` runs the shortest benches at six crossings of the ranges outside CI; its results are in the design notes.
 
 Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints on every run. The design notes (doc/design_notes.rst) keep each failure met while building, and doc/design_review.rst keeps the cases of the plan review with the runs that cover them.
 
@@ -59,7 +59,7 @@ make sim     # netlists and sequencer build, then the channel bench at tt: outpu
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-Both commands build everything they need from source. `make test` is what `.ci/run` calls. On 2026-12-22 a run of `.ci/run` on a clean clone at commit 4f9e86b, on 8 cores, spent 549 s in `make test`.
+Both commands build everything they need from source. `make test` is what `.ci/run` calls. On 2026-12-22 a run of `.ci/run` on a clean clone at commit 200c6c2, on 8 cores, spent 510 s in `make test`.
 
 The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, Magic, Netgen and KLayout for the drawn cells, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
 
