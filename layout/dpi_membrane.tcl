@@ -65,18 +65,8 @@ hwire metal2 [dict get $leak1 cy] $trunk_vmem $vmem_switches
 via via1 $trunk_vmem [dict get $leak1 cy]
 via via1 [dict get $leak1 left] [dict get $leak1 cy]
 
-# leak_mid at the right end
-set leak_mid 27.55
-strap $leak1 right $leak_mid
-strap $leak2 right $leak_mid
-vwire metal1 $leak_mid [dict get $leak1 cy] [dict get $leak2 cy]
-
-# vbn gates, joined between the two halves
-set vbn_track [expr {([dict get $leak1 cy] + [dict get $leak2 cy]) / 2.0}]
-set middle [dict get $leak1 cx]
-rect metal1 [expr {$middle - 0.3}] [expr {[dict get $leak1 top] - 0.115}] [expr {$middle + 0.3}] [expr {[dict get $leak2 bottom] + 0.115}]
-hwire metal2 $vbn_track 0 $middle
-via via1 $middle $vbn_track
+# leak_mid at the right end, vbn gates to the left edge
+set vbn_track [join_stack $leak1 $leak2 27.55]
 
 # switches: drains to vmem, sources to the ring on the right, gates to the right edge
 set ring_right 31.64
@@ -133,18 +123,8 @@ hwire metal2 [dict get $gb2 cy] $trunk_vgain [dict get $gb2 left]
 via via1 $trunk_vgain [dict get $gb2 cy]
 via via1 [dict get $gb2 left] [dict get $gb2 cy]
 
-# gain_mid
-set gain_mid 21.45
-strap $gb1 right $gain_mid
-strap $gb2 right $gain_mid
-vwire metal1 $gain_mid [dict get $gb1 cy] [dict get $gb2 cy]
-
-# vbp gates
-set vbp_track [expr {([dict get $gb1 cy] + [dict get $gb2 cy]) / 2.0}]
-set middle [dict get $gb1 cx]
-rect metal1 [expr {$middle - 0.3}] [expr {[dict get $gb1 top] - 0.115}] [expr {$middle + 0.3}] [expr {[dict get $gb2 bottom] + 0.115}]
-hwire metal2 $vbp_track 0 $middle
-via via1 $middle $vbp_track
+# gain_mid at the right end, vbp gates to the left edge
+set vbp_track [join_stack $gb1 $gb2 21.45]
 
 # DIFFERENTIAL PAIR
 # Min (A) and Mgain (B) split into two W=4 halves each, cross-coupled in two rows with a
@@ -243,14 +223,7 @@ set ports [list \
     pd_a metal2 $edge [dict get $gate_tracks pd_a] \
     bias_ok_n metal2 $edge [dict get $gate_tracks bias_ok_n] \
     refr metal2 $edge [dict get $gate_tracks refr]]
-set index 1
-foreach {name layer x y} $ports {
-    pin $name $layer $x $y $index
-    incr index
-}
+label_ports $ports
 
 # SAVE
-select top cell
-writeall force
-gds write dpi_membrane.gds
-quit -noprompt
+save_cell dpi_membrane

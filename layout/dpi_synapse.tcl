@@ -319,14 +319,7 @@ set ports [list \
     rst_b metal2 0.15 [dict get $gate_tracks rst_b] \
     isyn metal2 0.15 $y_out_isyn \
     itau_mon metal2 0.15 $y_itau]
-set index 1
-foreach {name layer x y} $ports {
-    pin $name $layer $x $y $index
-    incr index
-}
+label_ports $ports
 
 # SAVE
-select top cell
-writeall force
-gds write dpi_synapse.gds
-quit -noprompt
+save_cell dpi_synapse

@@ -143,3 +143,34 @@ proc gate_up {device y} {
     vwire metal1 $x [dict get $device top] $y 0.23
     via via1 $x $y
 }
+
+# Two devices in series, first above second: the right strips joined at x = joint, the gates
+# joined between them and run on a metal 2 track to the left edge. Returns the track's height.
+proc join_stack {first second joint} {
+    strap $first right $joint
+    strap $second right $joint
+    vwire metal1 $joint [dict get $first cy] [dict get $second cy]
+    set track [expr {([dict get $first cy] + [dict get $second cy]) / 2.0}]
+    set middle [dict get $first cx]
+    rect metal1 [expr {$middle - 0.3}] [expr {[dict get $first top] - 0.115}] [expr {$middle + 0.3}] [expr {[dict get $second bottom] + 0.115}]
+    hwire metal2 $track 0 $middle
+    via via1 $middle $track
+    return $track
+}
+
+# Port labels in the order given, each as name, layer, x and y.
+proc label_ports {ports} {
+    set index 1
+    foreach {name layer x y} $ports {
+        pin $name $layer $x $y $index
+        incr index
+    }
+}
+
+# The top cell, the kit's device subcells beside it, and a GDS copy.
+proc save_cell {name} {
+    select top cell
+    writeall force
+    gds write $name.gds
+    quit -noprompt
+}
