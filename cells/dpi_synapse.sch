@@ -160,10 +160,10 @@ C {lab_pin.sym} 520 -620 0 0 {name=l72 lab=itau_mon}
 C {lab_pin.sym} 480 -650 0 0 {name=l73 lab=vbp}
 C {lab_pin.sym} 520 -650 0 0 {name=l74 lab=vdda}
 T {monitor stack, lower} 560 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C1 model=cap_mim_m3_1 W=14.3 L=14.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C1 model=cap_mim_m3_1 W=15.32 L=15.32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 0 {name=l75 lab=vsyn}
 C {lab_pin.sym} 1300 -670 0 0 {name=l76 lab=vdda}
-T {about 0.42 pF, centres the extracted tau between its limits (wiring on vsyn adds about 10%)} 1360 -710 0 0 0.2 0.2 {}
+T {about 0.48 pF, the least that keeps the schematic tau 5% inside its lower limit at ff_hot, since any more eats the extracted margin at ss_cold} 1360 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M10 W=0.42 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 920 -670 0 0 {name=l78 lab=vsyn}

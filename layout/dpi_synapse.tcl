@@ -19,6 +19,14 @@ set ring_left 5.3
 set device_left 5.9
 set gap 0.8
 
+# Track at the minimum width, for vsyn, where every femtofarad lengthens tau.
+proc vsyn_track {y x1 x2 taps} {
+    hwire metal2 $y $x1 $x2 0.14
+    foreach x $taps {
+        via via1 $x $y
+    }
+}
+
 # INPUT PATH AND PAIR
 # One row in the substrate ring: M1 to M4 in series from vssa to tail, then the pair M5 (A)
 # and M6 (B), each split in two W=8 halves as D A B B A D. Every unit has its source on the left.
@@ -74,7 +82,7 @@ foreach entry $pair {
 }
 track $y_vssa $trunk_vssa [lindex $taps_vssa end] $taps_vssa
 track $y_vdda $trunk_vdda [lindex $taps_vdda end] $taps_vdda
-track $y_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
+vsyn_track $y_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
 track $y_tail [lindex $taps_tail 0] [lindex $taps_tail end] $taps_tail
 track $y_vg $trunk_vg [lindex $taps_vg end] $taps_vg
 
@@ -155,8 +163,10 @@ set output_right [expr {$x - 0.7}]
 
 set y_out_vdda [expr {$cy_output - 1.5}]
 set y_out_isyn [expr {$cy_output + 1.5}]
-set y_out_vg [dict get [lindex $output 0 1] bottom]
-set y_out_vsyn [expr {[dict get [lindex $output 0 1] top] + 0.5}]
+set y_out_vg [expr {[dict get [lindex $output 0 1] top] + 0.5}]
+# The O gates are taken down to a vsyn track between the two rings, clear of C5's bottom plate
+# over the top of the row, and the vg track runs along the top.
+set y_out_vsyn [expr {($substrate_top + $well_bottom) / 2.0}]
 set taps_vdda [list $trunk_vdda $ring_left]
 set taps_isyn {}
 set taps_vg [list $trunk_vg]
@@ -172,15 +182,17 @@ foreach entry $output {
     switch $role {
         G {
             tie_gate $unit right bottom
+            gate_up $unit $y_out_vg
             lappend taps_vg [dict get $unit cx]
         }
         C {
             lappend taps_isyn [dict get $unit right]
+            gate_up $unit $y_out_vg
             lappend taps_vg [dict get $unit cx]
         }
         O {
             lappend taps_isyn [dict get $unit right]
-            gate_up $unit $y_out_vsyn
+            vwire metal1 [dict get $unit cx] [dict get $unit bottom] $y_out_vsyn 0.23
             lappend taps_vsyn [dict get $unit cx]
         }
     }
@@ -188,11 +200,11 @@ foreach entry $output {
 track $y_out_vdda $trunk_vdda [lindex $taps_vdda end] $taps_vdda
 track $y_out_isyn 0 [lindex $taps_isyn end] $taps_isyn
 track $y_out_vg $trunk_vg [lindex $taps_vg end] $taps_vg
-track $y_out_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
+vsyn_track $y_out_vsyn $trunk_vsyn [lindex $taps_vsyn end] $taps_vsyn
 
 # PIN COPIES AND POWER-DOWN PULL-UP
-# M10 next to the ring, to keep vsyn short, then M12 and M13 with a dummy at each end,
-# sources on the left.
+# M10 next to the ring with its drain on the left, to keep vsyn short, then M12 and M13 with
+# a dummy at each end, sources on the left.
 set cy_copy [expr {$cy_output + 12.5}]
 set m10 [place M10 pfet_01v8 $device_left [bottom_for pfet 0.42 $cy_copy] 0.42 5]
 set x [expr {$device_left + 5.94 + 1.0}]
@@ -206,7 +218,7 @@ set y_copy_vdda [expr {$cy_copy - 2.0}]
 set y_copy_gain [expr {$cy_copy + 2.0}]
 set y_copy_vbg [dict get [lindex $copies 0 1] top]
 set y_copy_pd [expr {$cy_copy + 1.0}]
-set taps_vdda [list $trunk_vdda $ring_left]
+set taps_vdda [list $trunk_vdda $ring_left [dict get $m10 right]]
 set taps_gain [list $trunk_copy]
 set taps_vbg {}
 foreach entry $copies {
@@ -221,13 +233,14 @@ foreach entry $copies {
     }
 }
 
-# M10 sits on the vsyn track, with its source strapped to the ring's metal.
-hwire metal1 $cy_copy $ring_left [dict get $m10 left] 0.23
+# M10's source drops to the vdda track in metal 2, clear of its own gate contact.
+via via1 [dict get $m10 right] $cy_copy
+vwire metal2 [dict get $m10 right] $y_copy_vdda $cy_copy
 gate_up $m10 $y_copy_pd
 track $y_copy_vdda $trunk_vdda [lindex $taps_vdda end] $taps_vdda
 track $y_copy_gain $trunk_copy [lindex $taps_gain end] $taps_gain
 track $y_copy_vbg 0 [lindex $taps_vbg end] $taps_vbg
-track $cy_copy $trunk_vsyn [dict get $m10 right] [list $trunk_vsyn [dict get $m10 right]]
+vsyn_track $cy_copy $trunk_vsyn [dict get $m10 left] [list $trunk_vsyn [dict get $m10 left]]
 track $y_copy_pd $trunk_pd [dict get $m10 cx] [list $trunk_pd]
 
 # LEAK AND MONITOR
@@ -252,7 +265,7 @@ lassign [lindex $leak 0] m7l m7a
 lassign [lindex $leak 1] m8l m8a
 set y_vbp [expr {($cy_lower + $cy_upper) / 2.0}]
 set y_itau [expr {$cy_lower + 0.5}]
-track [expr {$cy_lower - 0.5}] $trunk_vsyn [dict get $m7l left] [list $trunk_vsyn [dict get $m7l left]]
+set y_leak_vsyn [expr {$cy_lower - 0.5}]
 track $y_itau 0 [dict get $m8l left] [list [dict get $m8l left]]
 track $y_vbp 0 [dict get $m8l cx] [list [dict get $m7l cx] [dict get $m8l cx]]
 track $cy_upper $trunk_vdda [dict get $m8a left] [list $trunk_vdda $ring_left [dict get $m7a left] [dict get $m8a left]]
@@ -271,37 +284,51 @@ ring_tap $ring_left [list $y_out_vdda $y_copy_vdda $cy_upper]
 # C1 is on the left, near the vsyn trunk, because every femtofarad on vsyn lengthens tau.
 # Their bottom plates are joined in metal 3 and reach the vdda trunk through a tab on the left.
 set cap_top [expr {$well_top - 0.5}]
+set c1_width 15.32
+set c1_length 15.32
 set c1_x 6.0
-set c5_x [expr {$c1_x + 17.16 + 2.0}]
+set c5_x [expr {$c1_x + $c1_width + 4.86}]
 box ${c5_x}um [expr {$cap_top - 26.4}]um ${c5_x}um [expr {$cap_top - 26.4}]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C5 w 26 l 26 wmax 26 lmax 26
-box ${c1_x}um [expr {$cap_top - 14.7}]um ${c1_x}um [expr {$cap_top - 14.7}]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 14.3 l 14.3 wmax 14.3 lmax 14.3
+box ${c1_x}um [expr {$cap_top - $c1_length - 0.4}]um ${c1_x}um [expr {$cap_top - $c1_length - 0.4}]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w $c1_width l $c1_length wmax $c1_width lmax $c1_length
 
 set bridge [expr {$cap_top - 8.0}]
-rect metal3 [expr {$c1_x + 16.1}] [expr {$bridge - 1.0}] [expr {$c5_x + 0.1}] [expr {$bridge + 1.0}]
+rect metal3 [expr {$c1_x + $c1_width + 1.8}] [expr {$bridge - 1.0}] [expr {$c5_x + 0.1}] [expr {$bridge + 1.0}]
 set tab [expr {$cy_copy + 7.6}]
 rect metal3 0.2 [expr {$tab - 0.4}] [expr {$c1_x + 0.1}] [expr {$tab + 0.4}]
 via via2 $trunk_vdda $tab
 via via1 $trunk_vdda $tab
 
-# Each top plate leaves over the top edge in metal 4 to a metal 3 island, 1.6 um above
-# the plate so as to keep 1.2 um from the bottom plate and 1.34 um from the capacitor layer.
-set island_vsyn [expr {$cap_top + 1.6}]
-set island_vg [expr {$cap_top + 2.6}]
-foreach x [list $c1_x $c5_x] island [list $island_vsyn $island_vg] trunk [list $trunk_vsyn $trunk_vg] {
-    set centre [expr {$x + 1.2}]
-    rect metal4 [expr {$x + 0.8}] [expr {$cap_top - 0.6}] [expr {$x + 1.6}] [expr {$island + 0.3}]
-    rect metal3 [expr {$x + 0.8}] [expr {$island - 0.3}] [expr {$x + 1.6}] [expr {$island + 0.3}]
-    via via3 $centre $island
-    via via2 $centre $island
-    track $island $trunk $centre [list $trunk $centre]
+# Each top plate leaves in metal 4 to a metal 3 island 1.6 um out from its plate, so as to
+# keep 1.2 um from the bottom plate and 1.34 um from the capacitor layer. C5's goes over the
+# top edge.
+set island_vg [expr {$cap_top + 1.6}]
+set centre [expr {$c5_x + 1.2}]
+rect metal4 [expr {$c5_x + 0.8}] [expr {$cap_top - 0.6}] [expr {$c5_x + 1.6}] [expr {$island_vg + 0.3}]
+rect metal3 [expr {$c5_x + 0.8}] [expr {$island_vg - 0.3}] [expr {$c5_x + 1.6}] [expr {$island_vg + 0.3}]
+via via3 $centre $island_vg
+via via2 $centre $island_vg
+track $island_vg $trunk_vg $centre [list $trunk_vg $centre]
+
+# C1's top plate leaves over the left edge twice, onto the vsyn tracks of M10 and of the leak
+# stack, and joins them. The vsyn trunk then ends at M10, which C1 must reach down past.
+if {$cap_top - $c1_length > $cy_copy} {
+    error "C1 is too short to reach the M10 track"
 }
+set island_vsyn [expr {$c1_x - 1.6}]
+foreach y [list $cy_copy $y_leak_vsyn] {
+    rect metal4 [expr {$island_vsyn - 0.4}] [expr {$y - 0.4}] [expr {$c1_x + 1.2}] [expr {$y + 0.4}]
+    rect metal3 [expr {$island_vsyn - 0.4}] [expr {$y - 0.3}] [expr {$island_vsyn + 0.4}] [expr {$y + 0.3}]
+    via via3 $island_vsyn $y
+    via via2 $island_vsyn $y
+}
+vsyn_track $y_leak_vsyn $island_vsyn [dict get $m7l left] [list [dict get $m7l left]]
 
 # TRUNKS
 vwire metal1 $trunk_vdda $y_vdda $cy_upper
 vwire metal1 $trunk_vssa $y_vssa $y_mirror_vssa
-vwire metal1 $trunk_vsyn $y_vsyn $island_vsyn 0.2
+vwire metal1 $trunk_vsyn $y_vsyn $cy_copy 0.14
 vwire metal1 $trunk_vg $y_vg $island_vg
 vwire metal1 $trunk_copy $y_mirror_gate $y_copy_gain
 vwire metal1 $trunk_pd [dict get $gate_tracks pd_b] $y_copy_pd
