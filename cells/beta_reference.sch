@@ -295,24 +295,42 @@ C {lab_pin.sym} 820 800 0 0 {name=l212 lab=vssa}
 T {open in power-down, so nothing fights MPD1} 860 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l213 lab=start}
-C {lab_pin.sym} 1220 630 0 0 {name=l214 lab=vssa}
+C {lab_pin.sym} 1220 630 0 0 {name=l214 lab=start_mid}
 C {lab_pin.sym} 1180 600 0 0 {name=l215 lab=vbn}
 C {lab_pin.sym} 1220 600 0 0 {name=l216 lab=vssa}
-T {copy of vbn, ends the kick once the loop conducts} 1260 590 0 0 0.2 0.2 {}
+T {copy of vbn; with MS7 ends the kick once both halves of the loop conduct} 1260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MS7 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l303 lab=start_mid}
+C {lab_pin.sym} 1620 630 0 0 {name=l304 lab=vssa}
+C {lab_pin.sym} 1580 600 0 0 {name=l305 lab=sense}
+C {lab_pin.sym} 1620 600 0 0 {name=l306 lab=vssa}
+T {wide, so that MS4 sets the current; L = 2 keeps it off at ff 70 C with sense at zero} 1660 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MS5 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l287 lab=vdda}
+C {lab_pin.sym} 1220 830 0 0 {name=l288 lab=sense}
+C {lab_pin.sym} 1180 800 0 0 {name=l289 lab=vbp}
+C {lab_pin.sym} 1220 800 0 0 {name=l290 lab=vdda}
+T {senses the pFET side, which is off in the stalled state; about I_ref/8} 1260 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MS6 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l291 lab=sense}
+C {lab_pin.sym} 1620 830 0 0 {name=l292 lab=vssa}
+C {lab_pin.sym} 1580 800 0 0 {name=l293 lab=sense}
+C {lab_pin.sym} 1620 800 0 0 {name=l294 lab=vssa}
+T {diode for MS7} 1660 790 0 0 0.2 0.2 {}
 T {READY} 0 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MR1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l217 lab=vdda}
-C {lab_pin.sym} 20 1230 0 0 {name=l218 lab=delay}
-C {lab_pin.sym} -20 1200 0 0 {name=l219 lab=vbp}
-C {lab_pin.sym} 20 1200 0 0 {name=l220 lab=vdda}
+C {lab_pin.sym} 20 1170 0 0 {name=l295 lab=vdda}
+C {lab_pin.sym} 20 1230 0 0 {name=l296 lab=delay}
+C {lab_pin.sym} -20 1200 0 0 {name=l297 lab=vbp}
+C {lab_pin.sym} 20 1200 0 0 {name=l298 lab=vdda}
 T {about I_ref/8 in simulation, narrow bin, sets the delay} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l221 lab=delay}
-C {lab_pin.sym} 400 1230 0 0 {name=l222 lab=vssa}
+C {lab_pin.sym} 400 1170 0 0 {name=l299 lab=delay}
+C {lab_pin.sym} 400 1230 0 0 {name=l300 lab=vssa}
 T {about 58 fF, about 100 us at I_ref/8} 440 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MR2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l223 lab=delay}
-C {lab_pin.sym} 820 1230 0 0 {name=l224 lab=vssa}
+C {lab_pin.sym} 820 1170 0 0 {name=l301 lab=delay}
+C {lab_pin.sym} 820 1230 0 0 {name=l302 lab=vssa}
 C {lab_pin.sym} 780 1200 0 0 {name=l225 lab=start}
 C {lab_pin.sym} 820 1200 0 0 {name=l226 lab=vssa}
 T {clears delay during the kick} 860 1190 0 0 0.2 0.2 {}
@@ -382,6 +400,40 @@ C {lab_pin.sym} 1220 1730 0 0 {name=l268 lab=vssa}
 C {lab_pin.sym} 1180 1700 0 0 {name=l269 lab=start}
 C {lab_pin.sym} 1220 1700 0 0 {name=l270 lab=vssa}
 T {holds bias_ok low until the kick ends} 1260 1690 0 0 0.2 0.2 {}
+T {POWER-ON HOLD} 2000 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C11 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 0 {name=l307 lab=rise}
+C {lab_pin.sym} 2000 1230 0 0 {name=l308 lab=vdda}
+T {about 1 pF; couples the supply ramp onto rise} 2040 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MH1 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l309 lab=rise}
+C {lab_pin.sym} 2420 1230 0 0 {name=l310 lab=rise_mid}
+C {lab_pin.sym} 2380 1200 0 0 {name=l311 lab=vbn}
+C {lab_pin.sym} 2420 1200 0 0 {name=l312 lab=vssa}
+T {three in series, about 50 pA at tt, so rise follows any ramp faster than about 50 V/s} 2460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MH2 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 0 {name=l313 lab=rise_mid}
+C {lab_pin.sym} 2420 1430 0 0 {name=l314 lab=rise_low}
+C {lab_pin.sym} 2380 1400 0 0 {name=l315 lab=vbn}
+C {lab_pin.sym} 2420 1400 0 0 {name=l316 lab=vssa}
+T {the W = 0.42 L = 20 bin fails its parameter check at ss} 2460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=MH5 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1570 0 0 {name=l327 lab=rise_low}
+C {lab_pin.sym} 2420 1630 0 0 {name=l328 lab=vssa}
+C {lab_pin.sym} 2380 1600 0 0 {name=l329 lab=vbn}
+C {lab_pin.sym} 2420 1600 0 0 {name=l330 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MH3 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 0 {name=l317 lab=rise}
+C {lab_pin.sym} 2820 1230 0 0 {name=l318 lab=vssa}
+C {lab_pin.sym} 2780 1200 0 0 {name=l319 lab=rise}
+C {lab_pin.sym} 2820 1200 0 0 {name=l320 lab=vssa}
+T {clamp; long, so rise sits high enough for MH4 to win during a ramp and must fall further to let go} 2860 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MH4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1370 0 0 {name=l321 lab=delay}
+C {lab_pin.sym} 2820 1430 0 0 {name=l322 lab=vssa}
+C {lab_pin.sym} 2780 1400 0 0 {name=l323 lab=rise}
+C {lab_pin.sym} 2820 1400 0 0 {name=l324 lab=vssa}
+T {about 30 times MH3, holds delay low against MR1 while the supply rises} 2860 1390 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} 0 2340 0 0 0.2 0.2 {}
 C {capa.sym} 0 2500 0 0 {name=C3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 2470 0 0 {name=l271 lab=vbp}
@@ -404,3 +456,9 @@ C {lab_pin.sym} 1000 2530 0 0 {name=l282 lab=vssa}
 C {capa.sym} 1200 2500 0 0 {name=C9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 2470 0 0 {name=l283 lab=bias_ok_n}
 C {lab_pin.sym} 1200 2530 0 0 {name=l284 lab=vssa}
+C {capa.sym} 1400 2500 0 0 {name=C10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 2470 0 0 {name=l285 lab=sense}
+C {lab_pin.sym} 1400 2530 0 0 {name=l286 lab=vssa}
+C {capa.sym} 1600 2500 0 0 {name=C12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 2470 0 0 {name=l325 lab=rise}
+C {lab_pin.sym} 1600 2530 0 0 {name=l326 lab=vssa}
