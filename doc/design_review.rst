@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed. The reviewers worked concrete cases by hand from the kit's model files, recomputed the budgets and reported only faults they could show with a failing case. The table keeps each case, its severity, the fix and the bench or row that covers it. A second reading of the plan added case S1.
 
-Where the first cut departs from the plan's topology, the fix is given as built. The membrane, its adaptation and the refractory ramp are referred to vssa in the first cut (membrane at rest near 0 V), so the refractory ramp has the right sense for an nFET reset and is charged by the spike itself. The synapse runs at I_tau = I_ref/12.4 on 0.50 pF instead of the plan's I_ref/53 on 0.15 pF. These departures have not yet been reviewed by reviewers outside the design, and stand in the pending list until they are.
+Where the first cut departs from the plan's topology, the fix is given as built. The membrane, its adaptation and the refractory ramp are referred to vssa in the first cut (membrane at rest near 0 V), so the refractory ramp has the right sense for an nFET reset and is charged by the spike itself. The synapse runs at I_tau = I_ref/12.4 on 0.50 pF instead of the plan's I_ref/53 on 0.15 pF. A reviewer outside the design later reviewed these departures with the start-up changes (last section).
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +194,38 @@ The synapse's new gain node, offset copy and hvt output change the block's topol
      - low
      - The mirror is now 4 : 3 units of W=2 L=8, drawn as one row D A B A B A B A D with the units turned on end. The ratio rose from 0.714 to 0.75, which lifts the mean law by about 7% (1.05 to 1.09 on the extracted synapse), inside its row.
      - the fixed-seed mismatch run, layout review
+
+Review of the start-up, the power-on hold and the membrane's departures
+-----------------------------------------------------------------------
+
+The reference's start-up sensing, a power-on hold of bias_ok, a boosted settle of the synapse's gain node, and the membrane, refractory and adaptation departures from the plan went as a changed plan to a reviewer outside the design, with only the specification. The reviewer worked the cases by hand and with device-level ngspice decks of their own, with ideal bias currents in place of the reference. Sections on the start-up sensing and on the membrane, refractory and adaptation showed no fault. The reviewer checked there the off-state pull-down at ff_hot (2.7 pA against 11.5 pA coupled by a 10 ms ramp), the standing cost (0.54 nA), τ_mem by hand (1.14 ms), the reset leakage at ff_hot (5 pA against a 71 pA leak), the refractory ramp, the adaptation's τ, the firing margin at 5 kHz (I_∞ about ten times I_th) and the power budget (about 31.4 nW at tt). The quiescent stretch goal of 15 nW was noted as out of reach, since the reference alone draws about 15 nW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The ramp detector's single W=0.42 L=20 pull-down carries 158 pA at tt and 173 pA at ff_hot, not 80 pA, so on a 10 ms ramp the hold lets go at about 0.95 V of vdda.
+     - high
+     - Three W=0.5 L=19.3 nFETs in series pull the detector down (the W=0.42 L=20 bin fails BSIM's parameter check at ss). The clamp is W=0.42 L=16, so the node sits higher during a ramp and must fall further before the hold lets go. bias_ok now rises 1.1 to 1.8 ms after a 10 ms ramp ends and 1.4 to 2.7 ms after a 100 us ramp.
+     - startup_slow_spikes and startup_spikes at every corner, with the fault bias_ok_open
+   * - E2
+     - A boost of the gain node's sink that follows bias_ok would also run in power-down and for 100 to 190 us after every wake-up, leaving the synaptic gain 1.7 to 8 times nominal for milliseconds.
+     - high
+     - The boost is not built. It must come from a power-on condition only, never from pd or the kick (pending item gain_power_up).
+     - a wake-up bench comparing the first intervals with a run that never entered pd, not yet built
+   * - E3
+     - A boost of eight times for the length of the hold moves vg by only 94 to 280 mV of the 0.8 to 1.04 V it needs, so the synapse would still be nearly silent for 20 to 35 ms.
+     - medium
+     - The boost is not built. It should end when vg reaches a replica of its diodes, not on a timer (pending item gain_power_up).
+     - a power-up bench measuring the gain current's settling, not yet built
+   * - E4
+     - A vdda step in operation looks like a ramp to the detector. A step of 1.62 to 1.98 V with a 1 us edge holds bias_ok low for about 0.4 ms in the reviewer's deck (1.3 to 1.6 ms with the final clamp, reference-only deck at tt and ff_hot), and a step of 1.62 to 1.87 V trips at ff_hot. A step of 0.18 V does not trip.
+     - medium
+     - Open. Arming the hold only until bias_ok first rises needs a latch that only a supply collapse resets. Until then the datasheet states the step that trips (pending item supply_step_hold).
+     - a supply-step bench at every corner, not yet built
