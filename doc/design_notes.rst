@@ -54,7 +54,9 @@ Layout
 - **Via enclosure.** The 0.26 um contact squares left 0.055 um of metal round each cut, and both DRC decks flagged the vias. The via procedure now adds pads of 0.32 to 0.38 um.
 - **Wire-load capacitors refused by LVS.** The estimated wire loads are ideal elements, so they leave a cell's schematic once it is drawn.
 - **Tap distance in the synapse.** Magic's LU.3 rule flagged the pin copies' p-diffusion at 15 um or more from an n-tap. The well ring was split into two rings that share a side.
-- **Extraction lengthens τ by about 10%.** On the first synapse layout vsyn carried 68.8 fF of wiring, and τ at ss_cold read 138.8 us in the synapse's configuration and 142.2 us in the channel's. Moving C1 beside the vsyn trunk and M10 beside the ring brought the wiring to 59.5 fF. The MIM was then cut from 15.3 to 14.3 um so that the extracted τ sits inside its limits in both configurations: 75.4 to 124.9 us in the synapse's and 80.1 to 129.3 us in the channel's (`signoff sim ... tau`, commit e97fbb1). The schematic alone now reads 66.97 us at ff_hot (`signoff sim signoff/dpi_synapse.toml tau --corner ff_hot --schematic`), under the 70 us limit, so review case C4's 5% margin on the schematic is not kept at that end. Only the extracted figure is judged, and it keeps 7.7% in the synapse's configuration.
+- **Extraction lengthens τ by about 10%.** On the first synapse layout vsyn carried 68.8 fF of wiring, and τ at ss_cold read 138.8 us in the synapse's configuration and 142.2 us in the channel's. Moving C1 beside the vsyn trunk and M10 beside the ring brought the wiring to 59.5 fF. The MIM was then cut from 15.3 to 14.3 um so that the extracted τ sits inside its limits in both configurations: 75.4 to 124.9 us in the synapse's and 80.1 to 129.3 us in the channel's (`signoff sim ... tau`, commit e97fbb1). The schematic alone then read 66.97 us at ff_hot (`signoff sim signoff/dpi_synapse.toml tau --corner ff_hot --schematic`), under the 70 us limit, so review case C4's 5% margin on the schematic was not kept at that end.
+- **Schematic margin restored (C4).** C1 is now 15.32 um, the smallest square that keeps the schematic τ above 73.5 us at ff_hot (a sweep from 14.3 to 15.5 um with `signoff sim signoff/dpi_synapse.toml tau --corner ff_hot --schematic`). With the old routing the extracted τ then read 137.49 us at ss_cold in the synapse's configuration, too close to 140 us in the channel's. The output row's vsyn track was moved out from under C5, M10 turned so its drain faces the trunk, the vsyn tracks were drawn at minimum width and C1 was strapped onto the leak stack's and M10's tracks, which cut the vsyn wiring from 59.97 to 52.76 fF (Magic extraction of each step). The tau bench now reads 96.7, 125.8 and 73.8 us on the schematic, 105.4, 136.0 and 81.6 us extracted in the synapse's configuration and 109.2, 137.4 and 86.3 us in the channel's, at tt, ss_cold and ff_hot (commit d780365, each run alone). About 22 fF of the vsyn wiring is Magic's count of C1's own plate overlap.
+- **vb_g pin kick halved.** With the new vsyn routing the vb_g to vsyn coupling fell from 0.40 to 0.29 fF, and the pin kick at ff_hot from 0.96 to 0.455 mV (linearity bench, ff_hot, commit d780365).
 - **Pin coupling after extraction.** The drawn synapse couples the vb_g pin to vsyn (0.4 fF), to the copies' drain (2.6 fF) and to vg (0.3 fF). The pin swing over 1 to 20 kHz rose from under 1 uV on the schematic to 0.56 to 0.99 mV, against the project's 1 mV row (CI run at commit e97fbb1, worst at ff_hot). Shielding the vb_g track is the next step if it grows.
 - **MIM counted twice.** Magic's extraction here counts the overlap of a MIM's plates as wiring capacitance as well as the device. On the membrane that is about 84 fF, 4.3% of its capacitor, so the extracted τ_mem reads about 4% long (1325.7 against 1246.2 us at tt). The extraction setup is the kit's, so the figures are given as extracted.
 

@@ -117,7 +117,7 @@ The first cut was reviewed after it met 12 of 17 rows at typical. Its netlists a
    * - C4
      - τ sat 2% inside its window at both ends.
      - high
-     - The gate capacitance that the reworked synapse adds on vsyn narrowed the spread from 1.92 to 1.66 on the schematic. Extraction adds about 10%, so the MIM was sized for the extracted cell: 80.1 to 129.3 us in the channel, 75.4 to 124.9 us in the synapse's configuration. The schematic then reads 66.97 us at ff_hot, so the 5% margin on the schematic is not kept (pending item tau_schematic_margin).
+     - The gate capacitance that the reworked synapse adds on vsyn narrowed the spread from 1.92 to 1.66 on the schematic. Extraction adds about 10%. C1 is now 15.32 um, the smallest that keeps 5% at ff_hot on the schematic, and the vsyn wiring of the drawn cell was cut from 60 to 53 fF. The schematic reads 96.7, 125.8 and 73.8 us at tt, ss_cold and ff_hot, and the extracted synapse 105.4 to 136.0 us in its own configuration and 86.3 to 137.4 us in the channel's (commit d780365). A positive-tempco resistor section was not taken, because the kit's positive-tempco resistors are n-well and diffusion, which would need thousands of squares.
      - tau_syn at every corner, on the extracted synapse once drawn
    * - C5
      - spike_out was undriven in power-down and sat at mid-rail for milliseconds.
