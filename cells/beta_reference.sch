@@ -430,10 +430,16 @@ C {lab_pin.sym} 2820 1200 0 0 {name=l320 lab=vssa}
 T {clamp; long, so rise sits high enough for MH4 to win during a ramp and must fall further to let go} 2860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MH4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 0 {name=l321 lab=delay}
-C {lab_pin.sym} 2820 1430 0 0 {name=l322 lab=vssa}
+C {lab_pin.sym} 2820 1430 0 0 {name=l322 lab=hold_low}
 C {lab_pin.sym} 2780 1400 0 0 {name=l323 lab=rise}
 C {lab_pin.sym} 2820 1400 0 0 {name=l324 lab=vssa}
 T {about 30 times MH3, holds delay low against MR1 while the supply rises} 2860 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1600 0 0 {name=MH6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1570 0 0 {name=l331 lab=hold_low}
+C {lab_pin.sym} 2820 1630 0 0 {name=l332 lab=vssa}
+C {lab_pin.sym} 2780 1600 0 0 {name=l333 lab=bias_ok_n}
+C {lab_pin.sym} 2820 1600 0 0 {name=l334 lab=vssa}
+T {disarms the hold once bias_ok is up, so a supply step in operation cannot reset the channel} 2860 1590 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} 0 2340 0 0 0.2 0.2 {}
 C {capa.sym} 0 2500 0 0 {name=C3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 2470 0 0 {name=l271 lab=vbp}

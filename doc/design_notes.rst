@@ -72,6 +72,8 @@ Benches
 - **Reference dead under a slow ramp.** With a 10 ms vdda ramp at ff_hot the reference never started (I_tau 1.8 pA at the end of the run). Its start node, coupled to vdda by a MIM, never rose above 0.18 V. The pFET side of the loop was off, but at 70 C the nFET side conducted tens of pA with vbn near 50 mV, and the vbn copy that ends the kick sank more than the MIM coupled in (about 11 pA). The default gmin gave the same result.
 - **Kick ended too early.** Sensing only the pFET side (a W=1 L=20 copy on vbp into an nFET diode, with the kick's pull-down on that diode) started the reference under the slow ramp, but a wake-up at ss_cold left it dead (wake bench, final I_tau 2 pA). The kick pulls vbp down at once, so the copy ended it before vbn had risen. The pull-down is now the old vbn copy in series with an nFET on the pFET copy's diode, so the kick ends only when both halves of the loop conduct. In a reference-only development deck with the 10 ms ramp, before the power-on hold was added, bias_ok then rose at 0.65 to 0.84 V of vdda at all three corners, so the loop had started, and `signoff sim signoff/channel.toml startup_slow` reads I_tau of 0.242, 0.189 and 0.326 nA at tt, ss_cold and ff_hot. The wake bench at ss_cold reads 243.5 us.
 - **Power-on hold.** A ramp detector now holds bias_ok's delay node low while vdda rises. A 22 x 22 um MIM couples the ramp onto a node that three W=0.5 L=19.3 nFETs on vbn pull down (about 50 pA at tt), a W=0.42 L=16 diode clamps it, and a W=4 L=1 nFET on it clears the delay node. With a single W=0.42 L=20 pull-down, as first planned, the reviewer's deck let go at about 0.95 V of a 10 ms ramp (review case E1). In the channel's startup_slow bench the hold now lasts past the end of the record at every corner, and `signoff sim signoff/channel.toml startup_slow` reads no output event at tt, ss_cold and ff_hot. In a reference-only development deck bias_ok rises 1.1 to 1.8 ms after a 10 ms ramp ends and 1.4 to 2.7 ms after a 100 us ramp. The fault bias_ok_open, which draws the first bias_ok inverter's input on vdda, gives 2 events at ff_hot on the slow ramp. A wake-up does not move vdda, so the hold does not act there. Power at tt with 5 kHz input rose from 30.2 to 31.0 nW (channel bench, tt).
+- **Supply step taken for a ramp (E4).** In a reference-only development deck a vdda step of 1.62 to 1.98 V with a 1 us edge held bias_ok low for 1.3 to 1.6 ms at tt and ff_hot, and 1.62 to 1.87 V tripped at ff_hot. An nFET (W=4 L=1) on bias_ok_n in series with the hold device now disarms the hold once bias_ok is up. `signoff sim signoff/channel.toml supply_step` reads no time with bias_ok low after the step at tt, ss_cold and ff_hot, and the same deck still holds through both ramps (bias_ok 1.2 to 2.8 ms after the ramp ends).
+- **Gain node after a first power-up (D2).** The gain node starts at vdda and is pulled down by the mirror's 36 pA sink into 1.35 pF. `signoff sim signoff/dpi_synapse.toml gain_power_up` on the extracted synapse gives 11.8, 16.0 and 20.6 ms to come within the band of 5% of the gain current at ff_hot, tt and ss_cold, against the review's estimate of 30 to 39 ms. The final Vsg of the gain node is 0.52 to 0.73 V. No boost was built (review cases E2 and E3), and the datasheet states the settling.
 - **A kit bin that fails at ss.** The nFET W=0.42 L=20 bin has a negative Pclm at the ss corner, and BSIM stops the run at its parameter check (startup_slow at ss_cold). The detector's pull-down uses W=0.5 L=19.3, as the adaptation's leak does.
 - **Numerical ringing on I_tau (C10).** With the trapezoidal rule the I_tau probe alternates by tens to hundreds of nA from step to step after a pd release, while vbp moves by microvolts, and a drain-gate dip precedes the main peak. The reference-step rows therefore read vbp. A rerun at a 0.05 us step gave the same overshoot (0.07% at ss_cold, 0.01% at ff_hot) and no swings.
 - **gmin in the channel's benches.** The lower gmin moved pd_current at tt from 0.088 to 0.013 nA on the first cut, so about 75 pA of the earlier figure was gmin.

@@ -172,8 +172,8 @@ The synapse's new gain node, offset copy and hvt output change the block's topol
    * - D2
      - At a first power-up the gain node starts at vdda and falls at about 1.5 I_g through 1.35 pF plus gate capacitance. It takes 30 to 39 ms to come within 5%, and the synapse is nearly silent until then.
      - medium
-     - Open. The gain node stays biased through power-down, so a wake-up does not repeat it, provided the vb_g generator stays on (to be stated in the datasheet). A boosted settle during the power-on hold is planned with the reference's power-on hold (pending item gain_power_up).
-     - a supply-ramp bench measuring the gain node's settling, not yet built
+     - No circuit change. The settling is stated in the datasheet and held by a row. The gain node stays biased through power-down, so a wake-up does not repeat it, provided the vb_g generator stays on. The extracted synapse settles within 5% of its gain current 11.8, 16.0 and 20.6 ms after a 100 us ramp at ff_hot, tt and ss_cold (`signoff sim signoff/dpi_synapse.toml gain_power_up`), faster than the estimate. A boosted settle was reviewed and dropped (cases E2 and E3).
+     - gain_power_up (at most 30 ms) at every corner on the extracted synapse
    * - D3
      - The leak and monitor stacks put about 0.33 pC on vbp, 110 to 150 us of the 300 us wake-up budget at ss_cold.
      - medium
@@ -217,15 +217,15 @@ The reference's start-up sensing, a power-on hold of bias_ok, a boosted settle o
    * - E2
      - A boost of the gain node's sink that follows bias_ok would also run in power-down and for 100 to 190 us after every wake-up, leaving the synaptic gain 1.7 to 8 times nominal for milliseconds.
      - high
-     - The boost is not built. It must come from a power-on condition only, never from pd or the kick (pending item gain_power_up).
-     - a wake-up bench comparing the first intervals with a run that never entered pd, not yet built
+     - The boost is not built, and the settling after a first power-up is stated instead (case D2). A boost would have to come from a power-on condition only, never from pd or the kick.
+     - gain_power_up, and the wake and channel benches, which start from a pd release
    * - E3
      - A boost of eight times for the length of the hold moves vg by only 94 to 280 mV of the 0.8 to 1.04 V it needs, so the synapse would still be nearly silent for 20 to 35 ms.
      - medium
-     - The boost is not built. It should end when vg reaches a replica of its diodes, not on a timer (pending item gain_power_up).
-     - a power-up bench measuring the gain current's settling, not yet built
+     - The boost is not built. A fast settle to within 5% needs either a boost that ends on a replica of the diodes or diodes and sink switched up together, and both still leave the last few U_T to the 36 pA sink. The measured settling (D2) is stated instead.
+     - gain_power_up on the extracted synapse
    * - E4
      - A vdda step in operation looks like a ramp to the detector. A step of 1.62 to 1.98 V with a 1 us edge holds bias_ok low for about 0.4 ms in the reviewer's deck (1.3 to 1.6 ms with the final clamp, reference-only deck at tt and ff_hot), and a step of 1.62 to 1.87 V trips at ff_hot. A step of 0.18 V does not trip.
      - medium
-     - Open. Arming the hold only until bias_ok first rises needs a latch that only a supply collapse resets. Until then the datasheet states the step that trips (pending item supply_step_hold).
-     - a supply-step bench at every corner, not yet built
+     - An nFET on bias_ok_n in series with the hold device disarms the hold once bias_ok is up. It is armed again while bias_ok_n is high, that is in power-down, during the wake-up delay and after a supply collapse. With it the step of 1.62 to 1.98 V no longer trips at any corner.
+     - supply_step_hold at every corner, with the fault bias_ok_open on the ramps

@@ -182,6 +182,45 @@ proc channel::startup {path vdd span} {
     return $figures
 }
 
+# SUPPLY-STEP BENCH
+# Time that bias_ok spends under half of vdda from the step to the end of the record, and the
+# output events in the millisecond on each side of the step.
+proc channel::supply_step {path} {
+    set waves [waveform::read $path]
+    set times [waveform::column $waves time]
+    set supply [waveform::column $waves v(vdda)]
+    set ready [waveform::column $waves v(xchannel.bias_ok)]
+    set low [lindex $supply 0]
+    set high [lindex $supply end]
+    if {$high - $low < 0.1} {
+        error "vdda does not step up in the record"
+    }
+    set steps [waveform::crossings $times $supply [expr {0.5 * ($low + $high)}] rise]
+    if {[llength $steps] != 1} {
+        error "expected one step of vdda, found [llength $steps]"
+    }
+    set step [lindex $steps 0]
+    set end [lindex $times end]
+    if {$step + 1e-3 > $end} {
+        error "the record ends less than 1 ms after the step"
+    }
+
+    set held 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set time [lindex $times $index]
+        if {$time <= $step} {
+            continue
+        }
+        if {[lindex $ready $index] < 0.5 * [lindex $supply $index]} {
+            set held [expr {$held + $time - [lindex $times [expr {$index - 1}]]}]
+        }
+    }
+    set events [rate::events $times [waveform::column $waves v(spike_out)] $low]
+    return [dict create hold_us [expr {$held * 1e6}] \
+        spikes_before [rate::count_between $events [expr {$step - 1e-3}] $step] \
+        spikes_after [rate::count_between $events $step [expr {$step + 1e-3}]]]
+}
+
 proc channel::print {figures} {
     dict for {name value} $figures {
         waveform::figure $name $value
@@ -196,6 +235,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "channel.tcl"} {
         quiescent {channel::print [channel::quiescent $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 4e-3]}
         powerdown {channel::print [channel::powerdown $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 1e-3 2e-3]}
         startup - startup_slow {channel::print [channel::startup $record $env(SIGNOFF_VDD) 300e-6]}
+        supply_step {channel::print [channel::supply_step $record]}
         mask_hold {channel::print [channel::mask_hold $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG)]}
         mismatch {channel::print [channel::mismatch $record $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_DIG) 10]}
         default {error "no bench '$bench' for channel.tcl"}

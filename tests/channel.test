@@ -228,3 +228,43 @@ test startup-no-supply {a record without vdda fails} -body {
 } -returnCodes error -match glob -result {*no vector v(vdda)*}
 
 cleanupTests
+
+# SUPPLY STEP
+# vdda steps from 1.62 to 1.98 V at 3 ms, bias_ok is low from drop to rise, 5 us pulses at the given times.
+proc step_record {name drop rise spikes {high 1.98}} {
+    set text "time v(vdda) v(spike_out) v(xchannel.bias_ok)\n"
+    for {set step 0} {$step <= 5000} {incr step} {
+        set time [expr {$step * 1e-6}]
+        set supply [expr {$time < 3e-3 ? 1.62 : $high}]
+        set level 0.0
+        foreach start $spikes {
+            if {$time > $start && $time <= $start + 5e-6} {
+                set level $supply
+            }
+        }
+        set ready [expr {$time >= $drop && $time < $rise ? 0.0 : $supply}]
+        append text "$time $supply $level $ready\n"
+    }
+    return [makeFile $text $name]
+}
+
+test supply-step-known {bias_ok low for 500 us after the step} -body {
+    set path [step_record step.txt 3.2e-3 3.7e-3 {2.5e-3 2.8e-3 3.1e-3 3.9e-3}]
+    set figures [channel::supply_step $path]
+    list [format %.0f [dict get $figures hold_us]] [dict get $figures spikes_before] [dict get $figures spikes_after]
+} -result {500 2 2}
+
+test supply-step-before {a hold before the step is not counted} -body {
+    set path [step_record early.txt 1.0e-3 1.5e-3 {}]
+    format %.0f [dict get [channel::supply_step $path] hold_us]
+} -result 0
+
+test supply-step-flat {a record without a step fails} -body {
+    set path [step_record flat.txt 1.0 1.0 {} 1.62]
+    channel::supply_step $path
+} -returnCodes error -match glob -result {*does not step*}
+
+test supply-step-missing {a record without bias_ok fails} -body {
+    set path [makeFile "time v(vdda) v(spike_out)\n0 1.62 0\n0.004 1.98 0\n0.005 1.98 0\n" nobias.txt]
+    channel::supply_step $path
+} -returnCodes error -match glob -result {*no vector v(xchannel.bias_ok)*}
