@@ -180,6 +180,52 @@ The first run of `make crossings` (at commit cf76981, synapse and membrane extra
 - **signoff sim cuts its figure line.** It prints at most 30 figures on a line, so crossings/run.py takes the rows' figures from values.csv.
 - **Input amplitude at vccd_low.** The channel bench drives spike_in with fixed 1.8 V pulses, as the input events are specified, so at vccd_low they are 0.18 V above vccd. No figure moved.
 
+A second run of `make crossings` at commit 3b509f5, after the start-up changes and the new C1 and vsyn wiring, gave 36 runs with no failure and no figure outside its CI limit (build/crossings/summary.md of that run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Least
+     - Greatest
+   * - Synaptic τ
+     - 70 to 140 us
+     - 88.7 us (ss_res_low)
+     - 131.8 us (ff_res_high)
+   * - Membrane τ
+     - 800 to 2000 us
+     - 1111 us (ss_res_low)
+     - 1501 us (ff_res_high)
+   * - Reference overshoot
+     - at most 10%
+     - 0.03%
+     - 0.11%
+   * - Release to mask fall
+     - 520 to 580 us
+     - 545.9 us
+     - 545.9 us
+   * - Worst shifter current
+     - at most 100 pA
+     - 2.7 pA
+     - 5.6 pA (ff_hot_low_supply)
+   * - Output rate, 5 kHz input
+     - 500 to 2000 Hz
+     - 800 Hz (ss_cold_high_supply)
+     - 1300 Hz (ff_hot_low_supply)
+   * - Active power
+     - 40 nW at tt
+     - 27.2 nW (vccd_high)
+     - 34.9 nW (vccd_low)
+   * - Interval growth with adaptation
+     - at least 1.3
+     - 1.41 (ss_res_low)
+     - 1.58 (ss_cold_high_supply)
+   * - Interval spread, adaptation off
+     - at most 5%
+     - 0.07%
+     - 0.67% (vccd_high)
+
 Sequencer, co-simulation and level shifter
 -------------------------------------------
 
