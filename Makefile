@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout pictures sim test check signoff crossings clean
+.PHONY: all netlists rtl layout pictures flow sim test check signoff crossings clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,9 @@ rtl: build/rtl/wake_sequencer.vvp
 build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+flow:
+	bash scripts/flow.sh
 
 # MAIN JOB
 sim: all
