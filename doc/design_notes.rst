@@ -234,3 +234,12 @@ Sequencer, co-simulation and level shifter
 - **Level shifter came up low.** A plain latch, with out taken from it under a 20 fF load, came up with out at 0.17 V after a vdda ramp with vccd off. Output inverters, two small MIMs that bias the latch, and a longer keeper fixed it (sequencer_check, tt).
 - **pd missed at start-up.** Icarus starts its processes after the first inputs are applied, so a pd that is high at the operating point never set the flip-flops. The wrapper holds pd low in its bridge for the first 10 ns.
 - **Bridge levels fixed at 1.8 V.** The wrapper's bridges had 0.9 V thresholds and a 1.8 V high level, which drove the kit buffers above vccd when vccd was 1.62 V. They now follow vdd_dig (sequencer_check at tt with vdd_dig = 1.62 V).
+
+Sequencer flow
+--------------
+
+`make flow` (and the command bench flow in CI) runs the kit's stock OpenROAD flow on wake_sequencer for sky130hd, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate on cell and net delays. The cold libraries were the worse case at both ends on the same routed design (setup slack 17.52 against 17.67 ns for ss at 100 C, hold slack 0.159 against 0.171 ns for ff at 100 C). `signoff sim signoff/channel.toml flow` at commit 3603efe reads no violation, 0.597 ns of slack at the slow corner and 0.157 ns at the fast one, both set by hold on the synchroniser's second stage. The die is 34.04 x 35.36 um with 42 logic cells. The flow takes about 65 s.
+
+- **Die too small for the power grid.** A 30 x 30 um die failed power-grid generation (PDN-0185, the met4 straps), because the kit's stock grid needs about 28.8 um of core each way. The core is now 30.36 x 29.92 um, on the row grid, because a core edge off the grid was snapped inwards (IFP-0028) and the met5 straps then failed the same way.
+- **Port buffers flagged by Magic.** The flow's port buffering first chose clkdlybuf4s15_1, and a Magic DRC of the final GDS (outside CI) found 6 licon.8a errors inside those three cells. Whether that is a real violation or a quirk of Magic on the kit cell was not established. The flow now buffers ports with buf_2, and the same Magic check reads no error.
+- **pd to the outputs untimed.** OpenSTA does not time through the registers' set and clear pins to Q, so pd to mask and rst_mem has no timed path. The SDC bounds pd to the set and clear pins at 20 ns, and the gate-level assert delay is covered by the co-simulated sequencer_check bench (shifter_assert_delay), not by the flow.
