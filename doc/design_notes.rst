@@ -242,4 +242,4 @@ Sequencer flow
 
 - **Die too small for the power grid.** A 30 x 30 um die failed power-grid generation (PDN-0185, the met4 straps), because the kit's stock grid needs about 28.8 um of core each way. The core is now 30.36 x 29.92 um, on the row grid, because a core edge off the grid was snapped inwards (IFP-0028) and the met5 straps then failed the same way.
 - **Port buffers flagged by Magic.** The flow's port buffering first chose clkdlybuf4s15_1, and a Magic DRC of the final GDS (outside CI) found 6 licon.8a errors inside those three cells. Whether that is a real violation or a quirk of Magic on the kit cell was not established. The flow now buffers ports with buf_2, and the same Magic check reads no error.
-- **pd to the outputs untimed.** OpenSTA does not time through the registers' set and clear pins to Q, so pd to mask and rst_mem has no timed path. The SDC bounds pd to the set and clear pins at 20 ns, and the gate-level assert delay is covered by the co-simulated sequencer_check bench (shifter_assert_delay), not by the flow.
+- **pd to the outputs untimed.** OpenSTA does not time through the registers' set and clear pins to Q, so pd to mask and rst_mem has no timed path. The SDC bounds pd to the set and clear pins at 20 ns. The delay from pd through the level shifters is measured by the sequencer_check bench (shifter_assert_delay) with the RTL co-simulated, and the routed netlist's own delay from pd to mask is not bounded.
