@@ -99,5 +99,6 @@ The bias pins are gate voltages. In every bench each pin is driven by a diode-co
 | signoff | sign-off configuration, the locked limits and the pending list |
 | layout | Magic scripts that draw the synapse and the membrane from the kit's devices |
 | crossings | the configuration and runner of `make crossings`, outside CI |
+| flow | the sequencer's OpenROAD configuration, SDC and final report |
 | tests | tests of the measurements and the sequencer, planted faults |
-| doc | design review, design notes and the layout pictures |
+| doc | datasheet, design review, design notes, the curves and the layout pictures |
