@@ -1,0 +1,135 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here fit.tcl]
+source [file join $here run.tcl]
+source [file join $here .. scripts channel.tcl]
+
+namespace eval bench {
+    variable input_rate 5000       ;# Hz
+    variable rate_from 4e-3        ;# s after the mask falls, adaptation settled
+    variable rate_to 14e-3
+    variable stop 14.7e-3          ;# s, both runs
+    variable time_step 0.1e-6      ;# s, the model's step
+}
+
+proc bench::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the model bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# OUTPUT PULSE
+# Mean width of spike_out at half its swing.
+proc bench::pulse_width {waves} {
+    set times [waveform::column $waves time]
+    set output [waveform::column $waves v(spike_out)]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$output]}]
+    set rises [waveform::crossings $times $output $level rise]
+    set falls [waveform::crossings $times $output $level fall]
+    set widths {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] == 0} {
+        error "spike_out holds no whole pulse"
+    }
+    return [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
+}
+
+proc bench::main {} {
+    variable input_rate
+    variable rate_from
+    variable rate_to
+    variable stop
+    variable time_step
+    set folder [environment SIGNOFF_DIR]
+    set vdd [environment SIGNOFF_VDD]
+    set vdd_dig [environment SIGNOFF_VDD_DIG]
+    set map [list @HEADER@ [environment SIGNOFF_HEADER] @NETLIST@ [environment SIGNOFF_NETLIST] @ROOT@ $run::root]
+
+    # BLOCK DECKS
+    foreach template {synapse leak spiking} {
+        run::spice [run::deck $template $folder $map]
+    }
+    set read [list apply {{folder name} {waveform::read [file join $folder $name.txt]}} $folder]
+
+    set low [{*}$read synapse_1000]
+    set high [{*}$read synapse_20000]
+    set synapse [fit::synapse [waveform::column $low time] [waveform::column $low i(vprobe)] \
+        [waveform::column $high time] [waveform::column $high i(vprobe)]]
+    set itau [expr {abs([waveform::average [waveform::column $low time] [waveform::column $low i(vprobe_itau)] \
+        $fit::rest_from $fit::pulse_time])}]
+
+    set spiking_low [{*}$read spiking_low]
+    set membrane [fit::membrane [{*}$read leak_low] [{*}$read leak_high] $spiking_low [{*}$read spiking_high]]
+    set adaptation [fit::adaptation [{*}$read spiking_adapt]]
+
+    # PARAMETER FILE
+    set values [dict create \
+        tau_syn [dict get $synapse tau] syn_gain [dict get $synapse gain] syn_pulse [dict get $synapse strength] \
+        syn_floor [dict get $synapse floor] syn_rest [dict get $synapse rest] \
+        mem_cap [dict get $membrane cap] mem_leak [dict get $membrane leak] mem_gain_v [dict get $membrane gain_v] \
+        mem_split_v [dict get $membrane split] mem_threshold_v [dict get $membrane threshold] \
+        refr_time [dict get $membrane refractory] \
+        tau_adapt [dict get $adaptation tau] adapt_gain [dict get $adaptation gain] \
+        adapt_pulse [dict get $adaptation strength] adapt_floor [dict get $adaptation floor] \
+        out_width [pulse_width $spiking_low] time_step $time_step]
+    set parameters [file join $folder model.params]
+    run::write_parameters $parameters $values
+
+    # WHOLE CHANNEL ON TRANSISTORS
+    run::spice [run::deck channel $folder [concat $map [list @RIG@ [run::rig $folder] @STOP@ $stop]]]
+    set waves [{*}$read channel]
+    set release [channel::mask_release $waves $vdd_dig]
+    channel::check_window $waves $release $rate_to
+    set events [channel::events $waves $vdd]
+    set channel_rate [fit::output_rate $events $release $rate_from $rate_to]
+
+    # MODEL
+    set result [run::model [run::compile $folder] [run::read_parameters $parameters] +rate_hz=$input_rate +stop_s=$stop]
+    set model_release [dict get $result mask_release]
+    set model_rate [fit::output_rate [dict get $result events] $model_release $rate_from $rate_to]
+
+    # FIGURES
+    set figures [dict create \
+        rate_error_pct [expr {100.0 * abs($model_rate - $channel_rate) / $channel_rate}] \
+        channel_rate_hz $channel_rate model_rate_hz $model_rate \
+        channel_release_us [expr {1e6 * $release}] model_release_us [expr {1e6 * $model_release}] \
+        syn_tau_us [expr {1e6 * [dict get $synapse tau]}] \
+        syn_rest_pa [expr {1e12 * [dict get $synapse rest]}] \
+        syn_gain_pa [expr {1e12 * [dict get $synapse gain]}] \
+        syn_pulse [dict get $synapse strength] \
+        syn_floor_log10 [expr {log10([dict get $synapse floor])}] \
+        syn_charge_pc [expr {1e12 * [dict get $synapse law_charge]}] \
+        syn_first_charge_pc [expr {1e12 * [dict get $synapse single_charge]}] \
+        syn_weight_gain_na [expr {1e9 * [dict get $synapse gain_current]}] \
+        itau_na [expr {1e9 * $itau}] \
+        mem_tau_us [expr {1e6 * [dict get $membrane tau]}] \
+        mem_cap_pf [expr {1e12 * [dict get $membrane cap]}] \
+        mem_leak_pa [expr {1e12 * [dict get $membrane leak]}] \
+        mem_gain_mv [expr {1e3 * [dict get $membrane gain_v]}] \
+        mem_split_mv [expr {1e3 * [dict get $membrane split]}] \
+        mem_threshold_mv [expr {1e3 * [dict get $membrane threshold]}] \
+        mem_charge_pc [expr {1e12 * [dict get $membrane charge]}] \
+        refr_us [expr {1e6 * [dict get $membrane refractory]}] \
+        mem_interval_1na_us [expr {1e6 * [dict get $membrane period_low]}] \
+        mem_interval_2na_us [expr {1e6 * [dict get $membrane period_high]}] \
+        adapt_tau_us [expr {1e6 * [dict get $adaptation tau]}] \
+        adapt_gain_pa [expr {1e12 * [dict get $adaptation gain]}] \
+        adapt_pulse [dict get $adaptation strength] \
+        adapt_floor_log10 [expr {log10([dict get $adaptation floor])}] \
+        adapt_spread_pct [expr {100.0 * [dict get $adaptation spread]}] \
+        adapt_step_na [expr {1e9 * [dict get $adaptation step]}]]
+    dict for {name value} $figures {
+        waveform::figure $name $value
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "bench.tcl"} {
+    bench::main
+}
