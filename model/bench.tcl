@@ -58,11 +58,14 @@ proc bench::main {} {
     }
     set read [list apply {{folder name} {waveform::read [file join $folder $name.txt]}} $folder]
 
-    set low [{*}$read synapse_1000]
-    set high [{*}$read synapse_20000]
-    set synapse [fit::synapse [waveform::column $low time] [waveform::column $low i(vprobe)] \
-        [waveform::column $high time] [waveform::column $high i(vprobe)]]
-    set itau [expr {abs([waveform::average [waveform::column $low time] [waveform::column $low i(vprobe_itau)] \
+    set trains {}
+    foreach rate {1000 5000 20000} {
+        set waves [{*}$read synapse_$rate]
+        lappend trains [list [expr {1.0 / $rate}] [waveform::column $waves time] [waveform::column $waves i(vprobe)]]
+    }
+    set synapse [fit::synapse $trains]
+    set first [{*}$read synapse_1000]
+    set itau [expr {abs([waveform::average [waveform::column $first time] [waveform::column $first i(vprobe_itau)] \
         $fit::rest_from $fit::pulse_time])}]
 
     set spiking_low [{*}$read spiking_low]
@@ -107,6 +110,7 @@ proc bench::main {} {
         syn_floor_log10 [expr {log10([dict get $synapse floor])}] \
         syn_charge_pc [expr {1e12 * [dict get $synapse law_charge]}] \
         syn_first_charge_pc [expr {1e12 * [dict get $synapse single_charge]}] \
+        syn_charge_5k_pc [expr {1e12 * [lindex [dict get $synapse charges] 1]}] \
         syn_weight_gain_na [expr {1e9 * [dict get $synapse gain_current]}] \
         itau_na [expr {1e9 * $itau}] \
         mem_tau_us [expr {1e6 * [dict get $membrane tau]}] \
@@ -119,6 +123,7 @@ proc bench::main {} {
         refr_us [expr {1e6 * [dict get $membrane refractory]}] \
         mem_interval_1na_us [expr {1e6 * [dict get $membrane period_low]}] \
         mem_interval_2na_us [expr {1e6 * [dict get $membrane period_high]}] \
+        model_interval_2na_us [expr {1e6 * [dict get $membrane model_period_high]}] \
         adapt_tau_us [expr {1e6 * [dict get $adaptation tau]}] \
         adapt_gain_pa [expr {1e12 * [dict get $adaptation gain]}] \
         adapt_pulse [dict get $adaptation strength] \

@@ -4,15 +4,12 @@ source [file join $here .. scripts rate.tcl]
 source [file join $here .. scripts tau.tcl]
 
 namespace eval fit {
-    # Synapse deck: first pulse at 400 us from rest, then 1 kHz. A second record runs at 20 kHz.
+    # Synapse deck: the first pulse at 400 us from rest, then trains. Each train's charge is taken
+    # over whole periods from a pulse onset, 1 ms after the first pulse and later at 1 kHz.
     variable pulse_time 400e-6
     variable rest_from 300e-6
-    variable low_period 1e-3
-    variable low_from 2.4e-3                  ;# two whole periods after the train has settled
-    variable low_to 4.4e-3
-    variable high_period 50e-6
-    variable high_from 1.4e-3
-    variable high_to 3.4e-3
+    variable first_period 1e-3
+    variable train_span 2e-3
     variable pulse_width 1.01e-6              ;# s, input pulse at half amplitude
 
     # Membrane and adaptation decks
@@ -117,37 +114,62 @@ proc fit::dpi_start {target} {
 
 # SYNAPSE
 # Over a train, x + ln x loses T/tau between pulses and gains the strength in each, so the charge
-# per pulse is I_g*tau*strength - I_g*T. Two rates give I_g and the strength, and the first pulse,
-# which starts with the integrating node at vdda, gives the floor of x.
-proc fit::synapse {times_low current_low times_high current_high} {
+# per pulse is I_g*tau*strength - I_g*T. A line through the trains' charges against T gives I_g and
+# the strength, and the first pulse, which starts with the integrating node at vdda, gives the
+# floor of x. Each train is {period times current}, and the first holds the first pulse.
+proc fit::train_charge {period times current rest} {
+    variable pulse_time
+    variable first_period
+    variable train_span
+    set from [expr {$pulse_time + $first_period + ($period >= $first_period ? $period : 0.0)}]
+    set to [expr {$from + $period * round($train_span / $period)}]
+    return [expr {[charge $times $current [expr {$from - 1e-6}] [expr {$to - 1e-6}] $rest] * $period / ($to - $from)}]
+}
+
+proc fit::synapse {trains} {
     variable pulse_time
     variable rest_from
-    variable low_period
-    variable low_from
-    variable low_to
-    variable high_period
-    variable high_from
-    variable high_to
+    variable first_period
     variable pulse_width
+    if {[llength $trains] < 2} {
+        error "the synaptic law needs two or more trains, got [llength $trains]"
+    }
 
-    set rest [waveform::average $times_low $current_low $rest_from $pulse_time]
-    lassign [slice $times_low $current_low 0 [expr {$pulse_time + $low_period - 1e-6}]] first_times first_current
+    lassign [lindex $trains 0] period times current
+    if {$period < $first_period} {
+        error "the first train's period, $period s, leaves the first pulse no time to decay"
+    }
+    set rest [waveform::average $times $current $rest_from $pulse_time]
+    lassign [slice $times $current 0 [expr {$pulse_time + $first_period - 1e-6}]] first_times first_current
     lassign [tau::window $first_times $first_current [expr {$pulse_time + $tau::settle}] $rest] from to
     set above [lmap value $first_current {expr {$value - $rest}}]
     set tau [tau::fit $first_times $above $from $to]
+    set single [charge $times $current [expr {$pulse_time - 1e-6}] [expr {$pulse_time + $first_period - 1e-6}] $rest]
 
-    set single [charge $times_low $current_low [expr {$pulse_time - 1e-6}] [expr {$pulse_time + $low_period - 1e-6}] $rest]
-    set low [expr {[charge $times_low $current_low [expr {$low_from - 1e-6}] [expr {$low_to - 1e-6}] $rest] * $low_period / ($low_to - $low_from)}]
-    set high [expr {[charge $times_high $current_high [expr {$high_from - 1e-6}] [expr {$high_to - 1e-6}] $rest] * $high_period / ($high_to - $high_from)}]
-    if {$single <= 0 || $low <= 0 || $high <= 0} {
-        error "a pulse carries no charge (first [expr {$single * 1e12}] pC, trains [expr {$low * 1e12}] and [expr {$high * 1e12}] pC)"
+    set periods {}
+    set charges {}
+    foreach train $trains {
+        lassign $train period times current
+        set value [train_charge $period $times $current $rest]
+        if {$value <= 0} {
+            error "a train at [expr {1.0 / $period}] Hz carries no charge"
+        }
+        lappend periods $period
+        lappend charges $value
     }
-
-    set gain [expr {($high - $low) / ($low_period - $high_period)}]
+    if {$single <= 0} {
+        error "the first pulse carries no charge"
+    }
+    lassign [line $periods $charges] law slope
+    set gain [expr {-$slope}]
     if {$gain <= 0} {
-        error "the charge per pulse does not grow with the rate ([expr {$low * 1e12}] pC at 1 kHz, [expr {$high * 1e12}] pC at 20 kHz)"
+        error "the charge per pulse does not grow with the rate ([join [lmap value $charges {format %.4g [expr {$value * 1e12}]}] {, }] pC)"
     }
-    set law [expr {$high + $gain * $high_period}]
+    foreach period $periods value $charges {
+        if {abs($value - ($law - $gain * $period)) > 0.05 * $law} {
+            error "the trains do not follow the DPI law: [format %.4g [expr {$value * 1e12}]] pC at [expr {1.0 / $period}] Hz, [format %.4g [expr {($law - $gain * $period) * 1e12}]] pC on the line"
+        }
+    }
     set strength [expr {$law / ($gain * $tau)}]
 
     # Charge of the first pulse for a floor exp(log_floor), x then decaying to the floor.
@@ -161,14 +183,13 @@ proc fit::synapse {times_low current_low times_high current_high} {
     }} $first_charge $single] -700.0 0.0 "floor that gives the first pulse's charge"]
 
     return [dict create tau $tau rest $rest gain $gain strength $strength floor [expr {exp($log_floor)}] \
-        law_charge $law single_charge $single low_charge $low high_charge $high \
-        gain_current [expr {$law / $pulse_width}]]
+        law_charge $law single_charge $single charges $charges gain_current [expr {$law / $pulse_width}]]
 }
 
 # MEMBRANE
 # C dV/dt = I*f(V) - I_leak, f(V) = 1/(1 + exp((V - V_gain)/U)). The resting voltages at two drives
 # give U and V_gain, the fall after the drive steps off gives I_leak/C, and the rise after a
-# reset gives C. The threshold and refractory time then give both spiking intervals.
+# reset gives C. The rise also gives the refractory time, and the spiking interval the threshold.
 proc fit::charging_time {cap leak gain_v split threshold drive} {
     set steps 400
     set height [expr {double($threshold) / $steps}]
@@ -280,22 +301,26 @@ proc fit::membrane {leak_low leak_high low high} {
         error "the membrane's capacitance and leak do not settle"
     }
 
-    # Threshold that gives the difference of the two intervals, then the refractory time
-    set ceiling [expr {$gain_v + $split * log($spike_drive_low / $leak - 1) - 1e-6}]
-    set threshold [root [list apply {{cap leak gain_v split low high difference voltage} {
-        expr {[fit::charging_time $cap $leak $gain_v $split $voltage $low] \
-            - [fit::charging_time $cap $leak $gain_v $split $voltage $high] - $difference}
-    }} $cap $leak $gain_v $split $spike_drive_low $spike_drive_high [expr {$period_low - $period_high}]] \
-        1e-4 $ceiling "threshold that gives both intervals"]
-    set refractory [expr {$period_low - [charging_time $cap $leak $gain_v $split $threshold $spike_drive_low]}]
+    # The refractory time ends where the model, started from 0 V, would meet the first rise
+    # crossing. The threshold then gives the interval at the lower drive, and the interval at the
+    # higher drive is left as a check, because a pair of thresholds and refractory times fitted
+    # to both intervals fires early under the synapse's pulses.
+    set refractory [expr {[lindex $crossings 0] - $start \
+        - [charging_time $cap $leak $gain_v $split [expr {$rise_from * $rest_low}] $spike_drive_low]}]
     if {$refractory <= 0} {
-        error "the intervals leave no refractory time ([expr {$refractory * 1e6}] us)"
+        error "the membrane rises at once after a spike, so no refractory time"
     }
+    set ceiling [expr {$gain_v + $split * log($spike_drive_low / $leak - 1) - 1e-6}]
+    set threshold [root [list apply {{cap leak gain_v split drive target voltage} {
+        expr {[fit::charging_time $cap $leak $gain_v $split $voltage $drive] - $target}
+    }} $cap $leak $gain_v $split $spike_drive_low [expr {$period_low - $refractory}]] \
+        [expr {$rise_from * $rest_low}] $ceiling "threshold that gives the interval at the lower drive"]
 
     return [dict create cap $cap leak $leak split $split gain_v $gain_v threshold $threshold \
         refractory $refractory tau $tau fall $fall rise $rise \
         charge [expr {$spike_drive_low * ($period_low - $refractory)}] \
-        period_low $period_low period_high $period_high drive_low $spike_drive_low drive_high $spike_drive_high]
+        period_low $period_low period_high $period_high drive_low $spike_drive_low drive_high $spike_drive_high \
+        model_period_high [expr {$refractory + [charging_time $cap $leak $gain_v $split $threshold $spike_drive_high]}]]
 }
 
 # ADAPTATION

@@ -90,6 +90,10 @@ proc run::spice {deck} {
     if {$failed || [llength $problems] > 0} {
         error "ngspice failed on [file tail $deck]: [lindex [concat $problems [list $message]] 0] (see $log)"
     }
+    # A failed operating point becomes a transient start, which can leave latches and bias nodes wrong.
+    if {[string match "*Transient op started*" $text]} {
+        error "the operating point of [file tail $deck] did not converge (see $log)"
+    }
     if {![string match "*Simulation executed from .control section*" $text]} {
         error "ngspice did not finish the control section of [file tail $deck] (see $log)"
     }

@@ -38,9 +38,10 @@ proc synapse_record {name period end tau gain strength floor rest} {
     return [waveform::read [write_record $name {time i(vprobe) i(vprobe_itau)} $rows]]
 }
 
-proc synapse_fit {low high} {
-    fit::synapse [waveform::column $low time] [waveform::column $low i(vprobe)] \
-        [waveform::column $high time] [waveform::column $high i(vprobe)]
+proc synapse_fit {args} {
+    fit::synapse [lmap {period waves} $args {
+        list $period [waveform::column $waves time] [waveform::column $waves i(vprobe)]
+    }]
 }
 
 # Membrane of the model, C dV/dt = I/(1 + exp((V - Vg)/U)) - I_leak, with the leak deck's step-off
@@ -115,23 +116,32 @@ proc adaptation_record {name spikes end tau gain strength floor} {
 
 # SYNAPSE
 set synapse_low [synapse_record synapse_low.txt 1e-3 4.4e-3 100e-6 60e-12 50.0 1e-8 50e-12]
+set synapse_middle [synapse_record synapse_middle.txt 200e-6 3.4e-3 100e-6 60e-12 50.0 1e-8 50e-12]
 set synapse_high [synapse_record synapse_high.txt 50e-6 3.4e-3 100e-6 60e-12 50.0 1e-8 50e-12]
 
-test synapse-known {the DPI law's own record gives back tau, I_g, the strength and the floor} -body {
-    set found [synapse_fit $synapse_low $synapse_high]
+test synapse-known {the DPI law's own records give back tau, I_g, the strength and the floor} -body {
+    set found [synapse_fit 1e-3 $synapse_low 200e-6 $synapse_middle 50e-6 $synapse_high]
     list [within [dict get $found tau] 100e-6 0.01] [within [dict get $found gain] 60e-12 0.05] \
         [within [dict get $found strength] 50.0 0.03] [within [dict get $found rest] 50e-12 0.001] \
         [expr {abs(log10([dict get $found floor]) + 8) < 0.3}] \
         [within [dict get $found law_charge] [expr {60e-12 * 100e-6 * 50}] 0.01]
 } -result {1 1 1 1 1 1}
 
-test synapse-swapped {trains given in the wrong order fail} -body {
-    synapse_fit $synapse_high $synapse_low
-} -returnCodes error -match glob -result {*never falls to 20.0%*}
+test synapse-swapped {trains given under each other's periods fail} -body {
+    synapse_fit 1e-3 $synapse_low 200e-6 $synapse_high 50e-6 $synapse_middle
+} -returnCodes error -match glob -result {*do not follow the DPI law*}
 
-test synapse-one-rate {one train given for both rates fails} -body {
-    synapse_fit $synapse_low $synapse_low
+test synapse-falling {charges that fall with the rate fail} -body {
+    synapse_fit 1e-3 $synapse_low 50e-6 $synapse_low
 } -returnCodes error -match glob -result {*does not grow with the rate*}
+
+test synapse-first-short {a first train too fast for the first pulse's decay fails} -body {
+    synapse_fit 50e-6 $synapse_high 1e-3 $synapse_low
+} -returnCodes error -match glob -result {*no time to decay*}
+
+test synapse-one-train {one train gives no law} -body {
+    synapse_fit 1e-3 $synapse_low
+} -returnCodes error -match glob -result {*two or more trains*}
 
 test synapse-no-charge {a train that carries no charge fails} -body {
     set rows {}
@@ -139,12 +149,12 @@ test synapse-no-charge {a train that carries no charge fails} -body {
         lappend rows [list [expr {$index * 0.5e-6}] 50e-12 0.0]
     }
     set flat [waveform::read [write_record flat.txt {time i(vprobe) i(vprobe_itau)} $rows]]
-    synapse_fit $flat $flat
+    synapse_fit 1e-3 $flat 50e-6 $flat
 } -returnCodes error -match glob -result {*no peak*}
 
 test synapse-missing-column {a record without the probe current fails} -body {
     set waves [waveform::read [write_record bare.txt {time v(vb_g)} {{0 1} {1e-6 1} {2e-6 1}}]]
-    synapse_fit $waves $waves
+    synapse_fit 1e-3 $waves 50e-6 $waves
 } -returnCodes error -match glob -result {*no vector i(vprobe)*}
 
 # MEMBRANE
@@ -160,8 +170,9 @@ test membrane-known {the membrane's own records give back its parameters} -body 
         [within [dict get $found split] $split 0.03] [expr {abs([dict get $found gain_v] - $gain_v) < 3e-3}] \
         [expr {abs([dict get $found threshold] - $threshold) < 3e-3}] \
         [expr {abs([dict get $found refractory] - $refractory) < 5e-6}] \
-        [within [dict get $found tau] [expr {$cap * 0.037 / $leak}] 0.01]
-} -result {1 1 1 1 1 1 1}
+        [within [dict get $found tau] [expr {$cap * 0.037 / $leak}] 0.01] \
+        [within [dict get $found model_period_high] [dict get $found period_high] 0.01]
+} -result {1 1 1 1 1 1 1 1}
 
 test membrane-swapped {spiking records given in the wrong order fail} -body {
     fit::membrane $leak_low $leak_high $spiking_high $spiking_low

@@ -26,7 +26,7 @@ Vprobe_mem vdda_supply comparator_drain 0
 Xcomparator comparator_drain vmem 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TOLERANCES
-.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear itl1=1000
 
 .control
 set wr_singlescale

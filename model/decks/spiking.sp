@@ -33,7 +33,7 @@ Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
 .ic v(xadapt.vadapt)=0 v(refr)=0 v(vmem)=0 v(spike)=0
 
 * TOLERANCES
-.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear itl1=1000
 
 .control
 set wr_singlescale

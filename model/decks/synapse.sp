@@ -1,4 +1,4 @@
-DPI synapse: first pulse from rest, 1 kHz and 20 kHz trains
+DPI synapse: first pulse from rest, then 1, 5 and 20 kHz trains
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/benches/bias.inc"
@@ -24,8 +24,10 @@ Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane
 
 * TOLERANCES
 * Every deck of the model bench runs with these. With ngspice's defaults (reltol 1e-3, abstol
-* 1 pA, chgtol 10 fC) the first pulse carried 33% more charge, and a 5 kHz train 7% more.
-.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear
+* 1 pA, chgtol 10 fC) the first pulse carried 33% more charge, and a 5 kHz train 7% more. At
+* reltol 1e-4 the whole channel's operating point needs more than the default 100 iterations at
+* ss_cold, and without them ngspice falls back to a transient start that leaves the synapse off.
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear itl1=1000
 
 .control
 set wr_singlescale
@@ -35,6 +37,12 @@ save i(vprobe) i(vprobe_itau)
 * FIRST PULSE, THEN 1 KHZ
 tran 0.5u 4.4m 0 2u
 wrdata synapse_1000.txt i(vprobe) i(vprobe_itau)
+
+* 5 KHZ
+alterparam period=200u
+reset
+tran 0.5u 3.4m 0 2u
+wrdata synapse_5000.txt i(vprobe) i(vprobe_itau)
 
 * 20 KHZ
 alterparam period=50u
