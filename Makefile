@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout pictures sim test check signoff crossings clean
+.PHONY: all netlists rtl layout pictures sim test check signoff crossings model-records clean
 
 all: netlists rtl layout
 
@@ -71,6 +71,15 @@ test: all check signoff
 # Corners outside CI's three, run by hand before the corners are closed and never by CI.
 crossings: all
 	python3 crossings/run.py
+
+# MODEL RECORDS
+# Sweeps too long for CI, run on the model with its parameters from one run of the model bench at tt.
+MODEL_BENCH := build/model/bench_tt
+
+model-records: all
+	rm -rf $(MODEL_BENCH)
+	signoff sim signoff/channel.toml model --corner tt --out $(MODEL_BENCH)
+	tclsh model/records.tcl $(MODEL_BENCH)/spec/model/tt/model.params build/model
 
 clean:
 	rm -rf build
