@@ -41,10 +41,28 @@ proc bench::pulse_width {waves} {
     return [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
 }
 
-proc bench::main {} {
-    variable input_rate
+# RATES
+# Interval rate over the same span after the mask falls, on transistors and in the model.
+proc bench::channel_rate {waves vdd vdd_dig} {
     variable rate_from
     variable rate_to
+    set release [channel::mask_release $waves $vdd_dig]
+    channel::check_window $waves $release $rate_to
+    return [list $release [fit::output_rate [channel::events $waves $vdd] $release $rate_from $rate_to]]
+}
+
+proc bench::model_rate {result} {
+    variable rate_from
+    variable rate_to
+    set release [dict get $result mask_release]
+    if {[dict get $result end] < $release + $rate_to} {
+        error "the model run ends before the rate window"
+    }
+    return [list $release [fit::output_rate [dict get $result events] $release $rate_from $rate_to]]
+}
+
+proc bench::main {} {
+    variable input_rate
     variable stop
     variable time_step
     set folder [environment SIGNOFF_DIR]
@@ -87,16 +105,11 @@ proc bench::main {} {
 
     # WHOLE CHANNEL ON TRANSISTORS
     run::spice [run::deck channel $folder [concat $map [list @RIG@ [run::rig $folder] @STOP@ $stop]]]
-    set waves [{*}$read channel]
-    set release [channel::mask_release $waves $vdd_dig]
-    channel::check_window $waves $release $rate_to
-    set events [channel::events $waves $vdd]
-    set channel_rate [fit::output_rate $events $release $rate_from $rate_to]
+    lassign [channel_rate [{*}$read channel] $vdd $vdd_dig] release channel_rate
 
     # MODEL
     set result [run::model [run::compile $folder] [run::read_parameters $parameters] +rate_hz=$input_rate +stop_s=$stop]
-    set model_release [dict get $result mask_release]
-    set model_rate [fit::output_rate [dict get $result events] $model_release $rate_from $rate_to]
+    lassign [model_rate $result] model_release model_rate
 
     # FIGURES
     set figures [dict create \

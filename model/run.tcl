@@ -160,16 +160,18 @@ proc run::model {image plusargs args} {
         error "the model run failed: [lindex [split $output \n] 0]"
     }
     set result [dict create events {}]
-    foreach line [split $output "\n"] {
-        if {[regexp -nocase {warning|error|fatal} $line]} {
-            error "the model run printed: $line"
+    foreach line [split [string trim $output] "\n"] {
+        if {[regexp {^\S+: \$finish called at \d+ } $line]} {
+            continue
         }
-        if {[regexp {^(mask_release|spike_out|syn_mean|internal_spikes|end) (\S+)$} $line -> name value]} {
-            if {$name eq "spike_out"} {
-                dict lappend result events $value
-            } else {
-                dict set result $name $value
-            }
+        if {![regexp {^(mask_release|spike_out|syn_mean|internal_spikes|end) (\S+)$} $line -> name value]
+            || ![string is double -strict $value]} {
+            error "the model run printed a line that is not read: $line"
+        }
+        if {$name eq "spike_out"} {
+            dict lappend result events $value
+        } else {
+            dict set result $name $value
         }
     }
     foreach name {mask_release end} {

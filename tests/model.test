@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set model [file join [file dirname [file normalize [info script]]] .. model]
 source [file join $model fit.tcl]
 source [file join $model run.tcl]
+source [file join $model bench.tcl]
 
 # HELPERS
 # Records in the form that the decks write, one line of names and one row a time point.
@@ -226,6 +227,43 @@ test rate-window-end {an event on the window's end does not count} -body {
 test rate-too-few {two events in the window give no rate} -body {
     fit::output_rate {4.5e-3 5.5e-3 15e-3} 0.5e-3 4e-3 14e-3
 } -returnCodes error -match glob -result {*at least three*}
+
+# A channel record: mask falls at 625 us, then 6 us output pulses every 1.5 ms until 3 ms after the
+# release and every 1 ms after it.
+proc channel_record {name end} {
+    set starts {}
+    for {set time 1.0e-3} {$time < 3.625e-3} {set time [expr {$time + 1.5e-3}]} {
+        lappend starts $time
+    }
+    for {set time 4.2e-3} {$time < $end} {set time [expr {$time + 1e-3}]} {
+        lappend starts $time
+    }
+    set rows {}
+    for {set index 0} {$index <= round($end / 1e-6)} {incr index} {
+        set time [expr {$index * 1e-6}]
+        set output 0.0
+        foreach start $starts {
+            if {$time > $start && $time <= $start + 6e-6} {
+                set output 1.8
+            }
+        }
+        lappend rows [list $time [expr {$time < 625e-6 ? 1.8 : 0.0}] $output]
+    }
+    return [waveform::read [write_record $name {time v(mask) v(spike_out)} $rows]]
+}
+
+test channel-rate {the transistor rate is taken 4 to 14 ms after the mask falls} -body {
+    lassign [bench::channel_rate [channel_record channel.txt 14.7e-3] 1.8 1.8] release rate
+    list [format %.1f [expr {$release * 1e6}]] [format %.1f $rate]
+} -result {624.5 1000.0}
+
+test channel-short {a channel record that ends inside the window fails} -body {
+    bench::channel_rate [channel_record short_channel.txt 12e-3] 1.8 1.8
+} -returnCodes error -match glob -result {*record ends before*}
+
+test model-rate-short {a model run that ends inside the window fails} -body {
+    bench::model_rate [dict create mask_release 625e-6 end 10e-3 events {4.7e-3 5.7e-3 6.7e-3}]
+} -returnCodes error -match glob -result {*ends before the rate window*}
 
 # PARAMETER FILE
 proc parameter_file {name lines} {
