@@ -331,4 +331,5 @@ test model-bad-parameter {the model stops on a parameter that is no positive num
     run::model $model_image [lreplace $model_args 0 0 +tau_syn=abc] +rate_hz=5000 +stop_s=1e-3
 } -returnCodes error -match glob -result {*Invalid real value*}
 
+file delete -force $model_folder
 cleanupTests
