@@ -2,7 +2,9 @@
 .include rig.inc
 Vdda_supply vdda_supply 0 {vdd}
 Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
-Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 200u)
+* The input period can be swept with --at period=...
+.param period=200u
+Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u {period})
 
 .tran 1u 10.9m
 .control
