@@ -243,3 +243,21 @@ Sequencer flow
 - **Die too small for the power grid.** A 30 x 30 um die failed power-grid generation (PDN-0185, the met4 straps), because the kit's stock grid needs about 28.8 um of core each way. The core is now 30.36 x 29.92 um, on the row grid, because a core edge off the grid was snapped inwards (IFP-0028) and the met5 straps then failed the same way.
 - **Port buffers flagged by Magic.** The flow's port buffering first chose clkdlybuf4s15_1, and a Magic DRC of the final GDS (outside CI) found 6 licon.8a errors inside those three cells. Whether that is a real violation or a quirk of Magic on the kit cell was not established. The flow now buffers ports with buf_2, and the same Magic check reads no error.
 - **pd to the outputs untimed.** OpenSTA does not time through the registers' set and clear pins to Q, so pd to mask and rst_mem has no timed path. The SDC bounds pd to the set and clear pins at 20 ns. The delay from pd through the level shifters is measured by the sequencer_check bench (shifter_assert_delay) with the RTL co-simulated, and the routed netlist's own delay from pd to mask is not bounded.
+
+Model
+-----
+
+model/neuron_channel_model.sv is a real-number model of the channel that runs in Icarus. The synapse follows the DPI law in x = I_syn/I_g: each input event raises x + ln x by aΔt, and between events x decays with τ_syn to a floor, the integrating node at vdda. The adaptation follows the same law at each spike with its own τ. The membrane node obeys C dV/dt = I_in/(1 + exp((V − V_gain)/U)) − I_leak with I_in = max(I_syn − I_adapt, 0), fires at V_th and is held at 0 for the refractory time. pd, rst_mem and mask act as in the circuit.
+
+The model bench (`tclsh model/bench.tcl`, bench model in signoff/channel.toml) writes its own synapse, leak, spiking and channel decks at the corner, fits the parameters from the three block decks only and compares interval rates from 4 to 14 ms after the mask falls. `signoff sim signoff/channel.toml model` at commit 3f98aa3 gives 2.47, 2.15 and 3.28% at tt, ss_cold and ff_hot (transistors 976.6, 970.5 and 1066.5 Hz, model 1000.7, 991.3 and 1101.5 Hz). A run takes about 6 CPU-minutes, 0.7 s of it in the model.
+
+- **Default tolerances inflate the synaptic charge.** With ngspice's default abstol (1 pA) and chgtol (10 fC) and Gear integration, the first pulse carried 0.236 pC against 0.177 pC converged, and the 5 kHz mean read 1.757 nA against 1.642 nA (development synapse decks, tt). The model's decks run Gear with reltol 1e-4, abstol 1e-15, chgtol 1e-17 and gmin 1e-15.
+- **Channel silent at ss_cold.** With reltol 1e-4 the channel's operating point failed, and ngspice's transient fallback left the synapse off, so the run gave no spike. The decks set itl1=1000, and the bench fails on any transient-op fallback.
+- **Charge per pulse depends on the rate.** At tt the first pulse from rest carries 0.177 pC, a 1 kHz pulse 0.257 pC and a 5 kHz pulse 0.318 pC, so a fixed charge per pulse could not fit. The model uses the x + ln x law with a floor, fitted by least squares over 1, 5 and 20 kHz trains. With the 1 and 20 kHz trains alone the law was 2.3% high at 5 kHz at ff_hot.
+- **Leaky integrator misfit.** A plain leaky integrator with the leak bench's τ_mem gave an interval of 492 us at 2 nA against 578 us on the transistors (tt), because the leak is a constant sink and the input pair splits the input near threshold. The membrane is now the node equation above.
+- **Early firing at ff_hot.** With the threshold and refractory time fitted to two DC intervals the model fired early under the synapse's pulses, and the error at ff_hot was 8.3%. The refractory time is now read from the membrane's rise after a spike and the threshold from the 1 nA interval, which gives 3.28%. The model's interval at 2 nA is then 6 to 8% short, and the bench prints it as a check.
+- **Open.** In the ff_hot channel the mean synaptic current is 1.188 nA against 1.209 nA in the synapse deck at 5 kHz. The cause was not found, and it is part of the remaining error.
+
+`make model-records` runs the model bench once at tt and sweeps the model (build/model/records.txt). At commit 3f98aa3 the mean synaptic current from 0.5 to 20 kHz lies within 10.6% of its least-squares line through the origin (slope 0.3277 pC), and within 5.1% from 1 to 20 kHz, so the model's law puts the bend at tt above the transistor bench's 2.3%. The output rate is 0, 215, 1000, 1847 and 3182 Hz at 0.5, 1, 5, 10 and 20 kHz input. After a step from 2 to 10 kHz the output peaks at 2386 Hz and settles within 10% of 1846 Hz after 2.9 ms. Back at 2 kHz it is silent for 3.2 ms and settles after 10.6 ms at 421 Hz.
+
+- **Second circuit fault.** tests/faults/adaptation_leak_short.patch labels the source of the adaptation's second leak device vssa, so the leak stack ends after two of its four devices. The adaptation bench's growth falls from 1.497 to 1.212 at tt (1.197 at ss_cold, 1.175 at ff_hot) and fails adaptation_growth. In the model bench at tt the fitted τ_adapt falls from 1694 to 901 us and the model's rate rises from 1000.7 to 1249.5 Hz, while the transistors rise from 976.6 to 1191.3 Hz (4.88% apart). These runs were made on a patched copy with `signoff sim`, not through signoff's fault check.

@@ -26,6 +26,9 @@ simulate signoff/channel.toml wake ss_cold wake_ss_cold &
 simulate signoff/channel.toml channel tt rate_tt --at period=500u,333.3u,200u,100u,66.67u,50u &
 wait
 
+# The model's sweeps, with parameters from a fresh run of the model bench at tt
+make model-records > "$out/model_records.log"
+
 # DATA
 python3 - "$out" <<'PYTHON'
 import pathlib
@@ -121,6 +124,7 @@ set xrange [0:21]
 set yrange [0:*]
 set key top left
 set key bottom right
-plot "$out/rate_transistors.dat" using 1:2 with points pt 7 ps 1.2 title "transistors, tt"
+plot "build/model/rate_transfer.txt" every ::1 using (\$1/1000):2 with linespoints lw 2 pt 6 title "model, parameters fitted at tt", \
+     "$out/rate_transistors.dat" using 1:2 with points pt 7 ps 1.2 title "transistors, tt"
 GNUPLOT
 echo "plots written to doc/plot_*.png from the runs in $out"
