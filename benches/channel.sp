@@ -6,6 +6,8 @@ Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
 .param period=200u
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u {period})
 
+* gmin, abstol and chgtol well under the synapse's pA currents and fC pulse charges
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 method=gear
 .tran 1u 10.9m
 .control
 set wr_singlescale

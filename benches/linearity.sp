@@ -27,6 +27,10 @@ Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane
 * so it is set well under the kit's junction leakage.
 .option gmin=1e-15
 
+* The default abstol (1 pA) and chgtol (10 fC) are large against the synapse's pA currents and fC
+* pulse charges, and inflate the charge a pulse delivers.
+.option abstol=1e-15 chgtol=1e-17 method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
