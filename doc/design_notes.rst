@@ -78,7 +78,7 @@ Benches
 - **Numerical ringing on I_tau (C10).** With the trapezoidal rule the I_tau probe alternates by tens to hundreds of nA from step to step after a pd release, while vbp moves by microvolts, and a drain-gate dip precedes the main peak. The reference-step rows therefore read vbp. A rerun at a 0.05 us step gave the same overshoot (0.07% at ss_cold, 0.01% at ff_hot) and no swings.
 - **gmin in the channel's benches.** The lower gmin moved pd_current at tt from 0.088 to 0.013 nA on the first cut, so about 75 pA of the earlier figure was gmin.
 - **Monitor coupled to input edges.** With the synapse drawn, each input edge couples about 15 pA into itau_mon for 10 ns, which is outside the 5% band of the wake measurement. The wake figure is now read through a trailing 10 us mean, as an ammeter reads a monitor. That reads a settling about 5 us late (tests/settle.test). The wake bench at ss_cold gives 231 us at commit 4f9e86b.
-- **Loose tolerances in the channel and linearity benches.** Work on the model bench found that ngspice's default abstol (1 pA) and chgtol (10 fC) are loose against the synapse's pA currents and fC charges. With abstol 1e-15, chgtol 1e-17 and Gear the channel bench's interval rate at tt over the 10 ms after the mask rose from 1047.9 to 1102.9 Hz (count rates 1000, 1100 and 1100 Hz at tt, ss_cold and ff_hot), and the linearity bench read 2.15, 4.95 and 2.11% at tt, ss_cold and ff_hot (`signoff sim` of each, one run alone). Both benches now use those options. A run takes about 2 to 2.7 minutes, as before.
+- **Loose tolerances in the channel and linearity benches.** Work on the model bench found that ngspice's default abstol (1 pA) and chgtol (10 fC) are loose against the synapse's pA currents and fC charges. With abstol 1e-15, chgtol 1e-17 and Gear the channel bench's interval rate at tt over the 10 ms after the mask rose from 1047.9 to 1102.9 Hz (count rates 1000, 1100 and 1100 Hz at tt, ss_cold and ff_hot), and the linearity bench read 2.15, 4.95 and 2.11% at tt, ss_cold and ff_hot (`signoff sim` of each, one run alone). Both benches now use those options. A run took 2 to 2.7 minutes.
 - **Adaptation record short at ss_cold.** With the reworked channel, the eleventh spike of the adaptation bench at ss_cold came near 18.1 ms, after the end of the 18 ms record. The record is now 20 ms.
 
 Crossings
