@@ -212,7 +212,7 @@ The reference's start-up sensing, a power-on hold of bias_ok, a boosted settle o
    * - E1
      - The ramp detector's single W=0.42 L=20 pull-down carries 158 pA at tt and 173 pA at ff_hot, not 80 pA, so on a 10 ms ramp the hold lets go at about 0.95 V of vdda.
      - high
-     - Three W=0.5 L=19.3 nFETs in series pull the detector down (the W=0.42 L=20 bin fails BSIM's parameter check at ss). The clamp is W=0.42 L=16, so the node sits higher during a ramp and must fall further before the hold lets go. bias_ok now rises 1.1 to 1.8 ms after a 10 ms ramp ends and 1.4 to 2.7 ms after a 100 us ramp.
+     - Three W=0.5 L=19.3 nFETs in series pull the detector down (the W=0.42 L=20 bin fails BSIM's parameter check at ss). The clamp is W=0.42 L=16, so the node sits higher during a ramp and must fall further before the hold lets go. With the disarm of case E4 in place, bias_ok rises 1.2 to 2.5 ms after a 10 ms ramp ends and 1.5 to 2.8 ms after a 100 us ramp (reference-only development deck, three corners).
      - startup_slow_spikes and startup_spikes at every corner, with the fault bias_ok_open
    * - E2
      - A boost of the gain node's sink that follows bias_ok would also run in power-down and for 100 to 190 us after every wake-up, leaving the synaptic gain 1.7 to 8 times nominal for milliseconds.

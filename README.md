@@ -20,37 +20,42 @@ The whole channel is built at transistor level. The synapse and the membrane are
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone at commit 200c6c2 (2026-12-22), which ran `signoff run` on all three configurations. The synapse and the membrane are simulated from their extracted layouts (capacitance only), every other block from its schematic. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+Figures from the run of `.ci/run` on a clean clone at commit 1558bc0 (2026-12-23), which ran `signoff run` on all three configurations: SIGNOFF PASS for channel, dpi_synapse and dpi_membrane. The synapse and the membrane are simulated from their extracted layouts (capacitance only), every other block from its schematic. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The model's figures come from the real-number model with parameters fitted at the same corner.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| Output rate, 5 kHz input, count in 10 ms | 1000 Hz | 1000 Hz | 1100 Hz | 800 to 1200 at tt, 500 to 2000 at every corner |
-| Output rate, (N−1)/(t_N − t_1) over the same window | 1023 Hz | 1031 Hz | 1092 Hz | information |
-| Output spikes while masked | 0 | 0 | 0 | 0 |
-| Active analog power, 5 kHz input | 30.2 nW | 24.4 nW | 39.3 nW | below 40 nW at tt |
-| Quiescent analog power, no input | 11.9 nW | | | below 15 nW at tt (stretch) |
-| Power-down current, vccd 1.62 and 1.98 V | | | 0.31 nA | below 5 nA at ff_hot |
-| spike_out in power-down, share of vdda (worst vccd) | 0.00009 | 0.00012 | 0.00017 | at most 0.1 |
-| Synaptic τ (extracted synapse) | 101.2 us | 126.4 us | 79.6 us | 70 to 140 us |
-| Synaptic τ, synapse's own configuration (extracted) | 97.0 us | 125.2 us | 75.3 us | 70 to 140 us |
-| Membrane leak τ, membrane's own configuration (extracted) | 1319 us | 1759 us | 924 us | 800 to 2000 us (project row) |
-| Mean synaptic current, largest deviation from the line, 1 to 20 kHz | 2.0% | 4.4% | 4.5% | below 10% |
-| Mean at 5 kHz over (I_g·I_w/I_tau)·Δt·ν | 1.089 | 1.053 | 1.084 | 0.8 to 1.25 |
-| vb_g pin swing over 1 to 20 kHz | 0.71 mV | 0.55 mV | 0.96 mV | at most 1 mV |
-| Interval growth, typical adaptation weight, 1 nA drive | 1.49 | 1.48 | 1.44 | at least 1.3 |
-| Interval spread, adaptation weight at zero | 0.27% | 0.41% | 0.61% | at most 5% |
-| I_tau after a supply ramp from zero | 0.244 nA | 0.191 nA | 0.328 nA | at least 0.15 nA |
-| I_tau after a 10 ms supply ramp | 0.242 nA | 0.189 nA | 0.0018 nA | at least 0.15 nA (open at ff_hot) |
-| Wake-up, release to I_tau within 5% | | 231 us | | below 300 us at ss_cold |
-| Output spikes from the start of a vdda ramp to 300 us after it, 100 us and 10 ms ramps | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Output spikes while the mask alone holds a free membrane | 0 | 0 | 0 | 0 |
-| Reference overshoot after a load step, trapezoidal rule | 0.04% | 0.12% | 0.07% | at most 10%, no ringing |
-| Rate σ/μ, 10 kHz input, 30 mismatch samples | 4.3% | | | below 20% |
-| Sequencer bench failures, unknown outputs | 0, 0 | | | 0, 0 |
+| Figure | tt | ss_cold | ff_hot | Netlist | Limit |
+|---|---|---|---|---|---|
+| Output rate, 5 kHz input, count in 10 ms | 1000 Hz | 1100 Hz | 1100 Hz | extracted | 800 to 1200 at tt, 500 to 2000 at every corner |
+| Output rate, (N−1)/(t_N − t_1) over the same window | 1103 Hz | 1101 Hz | 1165 Hz | extracted | information |
+| Model against transistors, interval rates 4 to 14 ms after the mask | 2.47% | 2.15% | 3.28% | model, extracted | at most 10% |
+| Output spikes while masked | 0 | 0 | 0 | extracted | 0 |
+| Active analog power, 5 kHz input | 31.0 nW | 25.1 nW | 40.4 nW | extracted | below 40 nW at tt |
+| Quiescent analog power, no input | 12.6 nW | | | extracted | below 15 nW at tt (stretch) |
+| Power-down current, vccd 1.62 and 1.98 V | | | 0.31 nA | extracted | below 5 nA at ff_hot |
+| spike_out in power-down, share of vdda (worst vccd) | 0.00023 | 0.00012 | 0.00003 | extracted | at most 0.1 |
+| Synaptic τ, in the channel | 109.1 us | 137.3 us | 86.3 us | extracted | 70 to 140 us |
+| Synaptic τ, synapse's own configuration | 105.3 us | 136.0 us | 81.5 us | extracted | 70 to 140 us |
+| Synaptic τ, synapse's own configuration | 96.7 us | 125.8 us | 73.8 us | schematic (commit d780365) | 5% inside 70 to 140 us |
+| Membrane leak τ, membrane's own configuration | 1319 us | 1759 us | 924 us | extracted | 800 to 2000 us (project row) |
+| Mean synaptic current, largest deviation from the line, 1 to 20 kHz | 2.1% | 5.0% | 2.1% | extracted | below 10% |
+| Mean at 5 kHz over (I_g·I_w/I_tau)·Δt·ν | 1.12 | 1.08 | 1.11 | extracted | 0.8 to 1.25 |
+| vb_g pin swing over 1 to 20 kHz | 0.34 mV | 0.26 mV | 0.45 mV | extracted | at most 1 mV |
+| Gain node after a first power-up, to 5% of the gain current | 16.0 ms | 20.6 ms | 11.8 ms | extracted | at most 30 ms (project row) |
+| Interval growth, typical adaptation weight, 1 nA drive | 1.50 | 1.48 | 1.43 | extracted | at least 1.3 |
+| Interval spread, adaptation weight at zero | 0.79% | 0.15% | 0.56% | extracted | at most 5% |
+| I_tau after a supply ramp from zero | 0.244 nA | 0.191 nA | 0.329 nA | extracted | at least 0.15 nA |
+| I_tau after a 10 ms supply ramp | 0.242 nA | 0.189 nA | 0.326 nA | extracted | at least 0.15 nA |
+| Output spikes from the start of a vdda ramp to 300 us after it, 100 us and 10 ms ramps | 0, 0 | 0, 0 | 0, 0 | extracted | 0 |
+| Time bias_ok is low after a vdda step of 1.62 to 1.98 V in 1 us | 0 | 0 | 0 | extracted | at most 10 us |
+| Wake-up, release to I_tau within 5% | | 257 us | | extracted | below 300 us at ss_cold |
+| Output spikes while the mask alone holds a free membrane | 0 | 0 | 0 | extracted | 0 |
+| Reference overshoot after a load step, trapezoidal rule | 0.06% | 0.17% | 0.05% | schematic | at most 10%, no ringing |
+| Rate σ/μ, 10 kHz input, 30 mismatch samples | 4.2% | | | extracted | below 20% |
+| Sequencer bench failures, unknown outputs | 0, 0 | | | RTL | 0, 0 |
+| Sequencer flow: violations, slack at the slow and fast corner (5% derate) | 0, 0.597 ns, 0.157 ns | | | routed | 0, at least 0, at least 0 |
 
-The drawn synapse measures 3715 um² and the drawn membrane 1158 um², both clean in DRC (KLayout and Magic) and matching their schematics in LVS. `make crossings` runs the shortest benches at six crossings of the ranges outside CI; its results are in the design notes.
+"Extracted" means that the synapse and the membrane are taken from their extraction and the other blocks from their schematics. The drawn synapse measures 3654 um² and the drawn membrane 1158 um², both clean in DRC (KLayout and Magic) and matching their schematics in LVS. The routed sequencer is 34.04 x 35.36 um. `make crossings` runs the shortest benches at six crossings of the ranges outside CI, and `make model-records` runs the model's long sweeps. Their results are in the design notes, and the datasheet is doc/datasheet.md.
 
-Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints on every run. The design notes (doc/design_notes.rst) keep each failure met while building, and doc/design_review.rst keeps the cases of the plan review with the runs that cover them.
+Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints on every run. At this commit it is empty. The design notes (doc/design_notes.rst) keep each failure met while building, and doc/design_review.rst keeps the cases of the plan reviews with the runs that cover them.
 
 ## Commands
 
@@ -59,9 +64,9 @@ make sim     # netlists and sequencer build, then the channel bench at tt: outpu
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-Both commands build everything they need from source. `make test` is what `.ci/run` calls. On 2026-12-22 a run of `.ci/run` on a clean clone at commit 200c6c2, on 8 cores, spent 510 s in `make test`.
+Both commands build everything they need from source. Outside CI, `make crossings` runs the crossings of the ranges, `make model-records` the model's long sweeps, `make flow` the sequencer's flow alone, `make pictures` the layout pictures and `bash scripts/datasheet_plots.sh` the datasheet's curves (it installs gnuplot from Debian's packages when missing). `make test` is what `.ci/run` calls. On 2026-12-23 a run of `.ci/run` on a clean clone at commit 1558bc0, on 8 cores, spent 1219 s in `make test`, while the datasheet's plot script ran beside it.
 
-The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, Magic, Netgen and KLayout for the drawn cells, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
+The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, Magic, Netgen and KLayout for the drawn cells, OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
 
 ## Bias settings
 
@@ -100,5 +105,6 @@ The bias pins are gate voltages. In every bench each pin is driven by a diode-co
 | layout | Magic scripts that draw the synapse and the membrane from the kit's devices |
 | crossings | the configuration and runner of `make crossings`, outside CI |
 | flow | the sequencer's OpenROAD configuration, SDC and final report |
+| model | the real-number SystemVerilog model, its bench against the transistors and its decks |
 | tests | tests of the measurements and the sequencer, planted faults |
 | doc | datasheet, design review, design notes, the curves and the layout pictures |

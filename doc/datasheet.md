@@ -47,7 +47,34 @@ Each bias pin expects a diode-connected transistor of the given type and rail, f
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+Figures from the run of `.ci/run` on a clean clone at commit 1558bc0, except where a row names another run. "Extracted" means the synapse and the membrane from their capacitance-only extraction with the other blocks from their schematics. Input is 5 kHz unless stated.
+
+| Parameter | tt | ss_cold | ff_hot | Netlist | Limit |
+|---|---|---|---|---|---|
+| Output rate, count in 10 ms after the mask | 1000 Hz | 1100 Hz | 1100 Hz | extracted | 800 to 1200 Hz at tt, 500 to 2000 Hz |
+| Output interval rate, first 10 ms after the mask | 1103 Hz | 1101 Hz | 1165 Hz | extracted | |
+| Output interval rate, 4 to 14 ms after the mask (model bench) | 977 Hz | 970 Hz | 1067 Hz | extracted | |
+| Model against transistors, same span | 2.47% | 2.15% | 3.28% | model | at most 10% |
+| Active analog power | 31.0 nW | 25.1 nW | 40.4 nW | extracted | below 40 nW at tt |
+| Quiescent analog power, no input | 12.6 nW | | | extracted | 15 nW at tt (goal) |
+| Power-down current (vccd 1.62 and 1.98 V) | | | 0.31 nA | extracted | below 5 nA |
+| Synaptic τ | 109.1 us | 137.3 us | 86.3 us | extracted | 70 to 140 us |
+| Synaptic τ, synapse alone | 96.7 us | 125.8 us | 73.8 us | schematic (commit d780365) | |
+| Charge per pulse at 5 kHz | 0.318 pC | 0.398 pC | 0.230 pC | extracted (model bench) | |
+| Mean synaptic current, largest deviation from its line, 1 to 20 kHz | 2.1% | 5.0% | 2.1% | extracted | below 10% |
+| Mean at 5 kHz over (I_g·I_w/I_tau)·Δt·ν | 1.12 | 1.08 | 1.11 | extracted | 0.8 to 1.25 |
+| vb_g pin swing, 1 to 20 kHz | 0.34 mV | 0.26 mV | 0.45 mV | extracted | at most 1 mV |
+| Membrane leak τ, membrane alone | 1319 us | 1759 us | 924 us | extracted | 0.8 to 2 ms |
+| Refractory time (model bench) | 127 us | 125 us | 111 us | extracted | |
+| Adaptation τ (model bench) | 1.69 ms | 2.28 ms | 1.19 ms | extracted | |
+| Tenth over first interval, typical weight, 1 nA drive | 1.50 | 1.48 | 1.43 | extracted | at least 1.3 |
+| Interval spread with the weight at zero | 0.79% | 0.15% | 0.56% | extracted | at most 5% |
+| I_tau after a vdda ramp from zero (100 us, 10 ms) | 0.244, 0.242 nA | 0.191, 0.189 nA | 0.329, 0.326 nA | extracted | at least 0.15 nA |
+| Output events from the start of a vdda ramp to 300 us after it (100 us, 10 ms) | 0, 0 | 0, 0 | 0, 0 | extracted | 0 |
+| spike_out in power-down, share of vdda | 0.00023 | 0.00012 | 0.00003 | extracted | at most 0.1 |
+| Reference overshoot after a load step | 0.06% | 0.17% | 0.05% | schematic | at most 10%, no ringing |
+
+Power at ff_hot is over 40 nW, which the specification sets only at tt.
 
 ## Power-down, power-on and wake-up
 
@@ -57,11 +84,11 @@ On the release of pd the sequencer synchronises the release to clk, holds the me
 
 | Event | Time |
 |---|---|
-| pd release to I_tau within 5% of final | WAKE_FIGURE |
+| pd release to I_tau within 5% of final | 257 us at ss_cold (limit 300 us) |
 | pd release to the fall of rst_mem and mask | 545.9 us at every corner (clk at 32.768 kHz) |
-| End of a 100 us vdda ramp to bias_ok | 1.4 to 2.7 ms |
-| End of a 10 ms vdda ramp to bias_ok | 1.1 to 1.8 ms |
-| End of a 100 us vdda ramp to the synapse's gain within 5% | GAIN_FIGURE |
+| End of a 100 us vdda ramp to bias_ok | 1.5 to 2.8 ms (reference-only development deck, three corners) |
+| End of a 10 ms vdda ramp to bias_ok | 1.2 to 2.5 ms (reference-only development deck, three corners) |
+| End of a 100 us vdda ramp to the synapse's gain within 5% | 16.0 ms at tt, 20.6 ms at ss_cold, 11.8 ms at ff_hot |
 
 At power-on the reference starts by itself, and bias_ok holds the membrane in reset and spike_out low while vdda rises and for the times above after the ramp ends. A vdda step in operation (1.62 to 1.98 V in 1 us) does not assert the hold. After a first power-up the synapse's gain node needs the time in the last row to settle, because it is charged by a copy of I_g. A wake-up from power-down does not repeat this.
 
@@ -69,11 +96,26 @@ At power-on the reference starts by itself, and bias_ok holds the membrane in re
 
 The curves are made by scripts/datasheet_plots.sh, which runs the benches below and plots their own outputs.
 
-PLOTS
+| Curve | Run |
+|---|---|
+| Single-pulse response | `signoff sim signoff/channel.toml tau --corner tt`, extracted synapse |
+| Mean synaptic current against input rate, with its least-squares line through the origin | `signoff sim signoff/channel.toml linearity --corner tt`, extracted synapse |
+| I_tau after the release of power-down | `signoff sim signoff/channel.toml wake --corner ss_cold` |
+| Output rate against input rate | the model from `make model-records` (parameters from one run of the model bench at tt, rate from 5 to 25 ms after the mask) beside `signoff sim signoff/channel.toml channel --corner tt --at period=...` (interval rate over the first 10 ms after the mask, so the transistor points include the adaptation's first intervals) |
+
+![Single-pulse response](plot_pulse.png)
+
+![Mean synaptic current against input rate](plot_mean.png)
+
+![Wake-up](plot_wake.png)
+
+![Output rate against input rate](plot_rate.png)
+
+The curves in this version were made by scripts/datasheet_plots.sh at commit 1558bc0. At 5 kHz the model gives 1000 Hz from 5 to 25 ms after the mask and the transistors 1102.9 Hz over the first 10 ms, which hold the adaptation's shorter first intervals. The model bench compares both over the same span (model_agreement).
 
 ## Mismatch
 
-MISMATCH
+The output rate's σ/μ at 10 kHz input, over the first ten intervals after the mask, is 4.2% over 30 fixed-seed mismatch samples at tt (limit 20%). The matched devices follow the plan's mismatch budget of about 12% by pairs with the kit's A_VT (design review, case R12), and the synapse's DPI pair and mirrors are drawn common-centroid with dummies. Only the output rate is run with mismatch.
 
 ## Layout and area
 
