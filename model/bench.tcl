@@ -112,37 +112,43 @@ proc bench::main {} {
     lassign [model_rate $result] model_release model_rate
 
     # FIGURES
+    # Fitted parameters as printed: figure name, source, key and scale to the printed unit
     set figures [dict create \
         rate_error_pct [expr {100.0 * abs($model_rate - $channel_rate) / $channel_rate}] \
         channel_rate_hz $channel_rate model_rate_hz $model_rate \
         channel_release_us [expr {1e6 * $release}] model_release_us [expr {1e6 * $model_release}] \
-        syn_tau_us [expr {1e6 * [dict get $synapse tau]}] \
-        syn_rest_pa [expr {1e12 * [dict get $synapse rest]}] \
-        syn_gain_pa [expr {1e12 * [dict get $synapse gain]}] \
-        syn_pulse [dict get $synapse strength] \
         syn_floor_log10 [expr {log10([dict get $synapse floor])}] \
-        syn_charge_pc [expr {1e12 * [dict get $synapse law_charge]}] \
-        syn_first_charge_pc [expr {1e12 * [dict get $synapse single_charge]}] \
         syn_charge_5k_pc [expr {1e12 * [lindex [dict get $synapse charges] 1]}] \
-        syn_weight_gain_na [expr {1e9 * [dict get $synapse gain_current]}] \
         itau_na [expr {1e9 * $itau}] \
-        mem_tau_us [expr {1e6 * [dict get $membrane tau]}] \
-        mem_cap_pf [expr {1e12 * [dict get $membrane cap]}] \
-        mem_leak_pa [expr {1e12 * [dict get $membrane leak]}] \
-        mem_gain_mv [expr {1e3 * [dict get $membrane gain_v]}] \
-        mem_split_mv [expr {1e3 * [dict get $membrane split]}] \
-        mem_threshold_mv [expr {1e3 * [dict get $membrane threshold]}] \
-        mem_charge_pc [expr {1e12 * [dict get $membrane charge]}] \
-        refr_us [expr {1e6 * [dict get $membrane refractory]}] \
-        mem_interval_1na_us [expr {1e6 * [dict get $membrane period_low]}] \
-        mem_interval_2na_us [expr {1e6 * [dict get $membrane period_high]}] \
-        model_interval_2na_us [expr {1e6 * [dict get $membrane model_period_high]}] \
-        adapt_tau_us [expr {1e6 * [dict get $adaptation tau]}] \
-        adapt_gain_pa [expr {1e12 * [dict get $adaptation gain]}] \
-        adapt_pulse [dict get $adaptation strength] \
-        adapt_floor_log10 [expr {log10([dict get $adaptation floor])}] \
-        adapt_spread_pct [expr {100.0 * [dict get $adaptation spread]}] \
-        adapt_step_na [expr {1e9 * [dict get $adaptation step]}]]
+        adapt_floor_log10 [expr {log10([dict get $adaptation floor])}]]
+    set fits [dict create synapse $synapse membrane $membrane adaptation $adaptation]
+    foreach {name source key scale} {
+        syn_tau_us synapse tau 1e6
+        syn_rest_pa synapse rest 1e12
+        syn_gain_pa synapse gain 1e12
+        syn_pulse synapse strength 1.0
+        syn_charge_pc synapse law_charge 1e12
+        syn_first_charge_pc synapse single_charge 1e12
+        syn_weight_gain_na synapse gain_current 1e9
+        mem_tau_us membrane tau 1e6
+        mem_cap_pf membrane cap 1e12
+        mem_leak_pa membrane leak 1e12
+        mem_gain_mv membrane gain_v 1e3
+        mem_split_mv membrane split 1e3
+        mem_threshold_mv membrane threshold 1e3
+        mem_charge_pc membrane charge 1e12
+        refr_us membrane refractory 1e6
+        mem_interval_1na_us membrane period_low 1e6
+        mem_interval_2na_us membrane period_high 1e6
+        model_interval_2na_us membrane model_period_high 1e6
+        adapt_tau_us adaptation tau 1e6
+        adapt_gain_pa adaptation gain 1e12
+        adapt_pulse adaptation strength 1.0
+        adapt_spread_pct adaptation spread 100.0
+        adapt_step_na adaptation step 1e9
+    } {
+        dict set figures $name [expr {$scale * [dict get $fits $source $key]}]
+    }
     dict for {name value} $figures {
         waveform::figure $name $value
     }
