@@ -1,6 +1,7 @@
 * neuron channel: membrane free and mask alone holding spike_out, 20 kHz input
 .include ../spice/neuron_channel.spice
 .include bias.inc
+.include trim.inc
 
 * gmin is lowered from 1e-12 because it adds about 2 pA across every junction, comparable with
 * the 8 pA gain bias.
@@ -10,6 +11,9 @@
 Vdda_supply vdda_supply 0 {vdd}
 Vprobe_vdda vdda_supply vdda 0
 Vccd vccd 0 {vdd_dig}
+* The macro's vccd pin and the receiving inverter's supply pin each have their own probe.
+Vprobe_vccd vccd vccd_macro 0
+Vprobe_receiver vccd vccd_receiver 0
 
 * CONTROLS
 * pd falls at 50 us and rst_mem at 400 us, after the reference has settled. mask stays high
@@ -24,8 +28,9 @@ Rmask mask_source mask 1k
 * CHANNEL AND LOAD
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 50u)
 Rspike spike_source spike_in 10k
-Xchannel vdda 0 vccd 0 spike_in spike_out pd rst_mem mask vb_w vb_g vb_th vb_adw itau_mon neuron_channel
-Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
+Xchannel vdda 0 vccd_macro 0 spike_in spike_out pd rst_mem mask vb_w vb_g vb_th vb_adw itau_mon
++ tau_trim0 tau_trim1 tau_trim2 isyn_mon neuron_channel
+Xload spike_out 0 0 vccd_receiver vccd_receiver load_out sky130_fd_sc_hd__inv_1
 
 .tran 1u 2.4m
 .control

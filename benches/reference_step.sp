@@ -1,6 +1,7 @@
 * neuron channel: steps of the reference's load, trapezoidal integration
 .include ../spice/neuron_channel.spice
 .include bias.inc
+.include trim.inc
 
 * gmin is lowered from 1e-12 because it adds about 2 pA across every junction, comparable with
 * the 8 pA gain bias and a visible share of a pA-level I_tau disturbance.
@@ -10,6 +11,9 @@
 Vdda_supply vdda_supply 0 {vdd}
 Vprobe_vdda vdda_supply vdda 0
 Vccd vccd 0 {vdd_dig}
+* The macro's vccd pin and the receiving inverter's supply pin each have their own probe.
+Vprobe_vccd vccd vccd_macro 0
+Vprobe_receiver vccd vccd_receiver 0
 
 * CONTROLS
 * The channel wakes at 20 us and stays in reset and masked, so only the load steps move the
@@ -24,8 +28,9 @@ Vspike spike_source 0 0
 Rspike spike_source spike_in 10k
 
 * CHANNEL AND LOAD
-Xchannel vdda 0 vccd 0 spike_in spike_out pd rst_mem mask vb_w vb_g vb_th vb_adw itau_mon neuron_channel
-Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
+Xchannel vdda 0 vccd_macro 0 spike_in spike_out pd rst_mem mask vb_w vb_g vb_th vb_adw itau_mon
++ tau_trim0 tau_trim1 tau_trim2 isyn_mon neuron_channel
+Xload spike_out 0 0 vccd_receiver vccd_receiver load_out sky130_fd_sc_hd__inv_1
 Vprobe_itau itau_mon 0 0
 
 * LOAD STEPS

@@ -14,6 +14,10 @@ C {ipin.sym} -900 -160 0 0 {name=p7 lab=pd_b}
 C {ipin.sym} -900 -120 0 0 {name=p8 lab=rst_b}
 C {opin.sym} -900 -80 0 0 {name=p9 lab=isyn}
 C {opin.sym} -900 -40 0 0 {name=p10 lab=itau_mon}
+C {ipin.sym} -900 0 0 0 {name=p11 lab=trim0_b}
+C {ipin.sym} -900 40 0 0 {name=p12 lab=trim1_b}
+C {ipin.sym} -900 80 0 0 {name=p13 lab=trim2_b}
+C {opin.sym} -900 120 0 0 {name=p14 lab=isyn_mon}
 T {INPUT PATH} 0 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l1 lab=n1}
@@ -160,13 +164,51 @@ C {lab_pin.sym} 520 -620 0 0 {name=l72 lab=itau_mon}
 C {lab_pin.sym} 480 -650 0 0 {name=l73 lab=vbp}
 C {lab_pin.sym} 520 -650 0 0 {name=l74 lab=vdda}
 T {monitor stack, lower} 560 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C1 model=cap_mim_m3_1 W=15.32 L=15.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -700 0 0 {name=C1 model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -730 0 0 {name=l75 lab=vsyn}
 C {lab_pin.sym} 1300 -670 0 0 {name=l76 lab=vdda}
-T {about 0.48 pF, the least that keeps the schematic tau 5% inside its lower limit at ff_hot, since any more eats the extracted margin at ss_cold} 1360 -710 0 0 0.2 0.2 {}
+T {fixed part of the ladder with the gates and wiring, sized on the extracted cell so that tau at code 4 sits 8% inside both ends of its window} 1360 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=M10 W=0.42 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -730 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 920 -670 0 0 {name=l78 lab=vsyn}
 C {lab_pin.sym} 880 -700 0 0 {name=l79 lab=pd_b}
 C {lab_pin.sym} 920 -700 0 0 {name=l80 lab=vdda}
 T {power-down pin, long so its off current stays under I_tau/10} 960 -710 0 0 0.2 0.2 {}
+T {TRIM SEGMENTS} 0 -1320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -1150 0 0 {name=S0 model=cap_mim_m3_1 W=4.34 L=4.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 -1180 0 0 {name=lS0t lab=segment0}
+C {lab_pin.sym} -300 -1120 0 0 {name=lS0b lab=vdda}
+T {S0, 0.061 of the code-4 total, the smallest step of the ladder} -240 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -1050 0 0 {name=MS0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -1080 0 0 {name=lMS0s lab=segment0}
+C {lab_pin.sym} -280 -1020 0 0 {name=lMS0d lab=vsyn}
+C {lab_pin.sym} -320 -1050 0 0 {name=lMS0g lab=trim0_b}
+C {lab_pin.sym} -280 -1050 0 0 {name=lMS0b lab=vdda}
+T {switch between vsyn and the top plate. On the vdda side, an open plate followed vsyn above vdda and was clamped by the switch junction} -240 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -1150 0 0 {name=S1 model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -1180 0 0 {name=lS1t lab=segment1}
+C {lab_pin.sym} 400 -1120 0 0 {name=lS1b lab=vdda}
+T {S1, 0.128 of the code-4 total} 460 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1050 0 0 {name=MS1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -1080 0 0 {name=lMS1s lab=segment1}
+C {lab_pin.sym} 420 -1020 0 0 {name=lMS1d lab=vsyn}
+C {lab_pin.sym} 380 -1050 0 0 {name=lMS1g lab=trim1_b}
+C {lab_pin.sym} 420 -1050 0 0 {name=lMS1b lab=vdda}
+T {switch, as MS0} 460 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1150 0 0 {name=S2 model=cap_mim_m3_1 W=9.23 L=9.23 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -1180 0 0 {name=lS2t lab=segment2}
+C {lab_pin.sym} 1100 -1120 0 0 {name=lS2b lab=vdda}
+T {S2, 0.266 of the code-4 total, in at code 4 in place of part of C1} 1160 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1050 0 0 {name=MS2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -1080 0 0 {name=lMS2s lab=segment2}
+C {lab_pin.sym} 1120 -1020 0 0 {name=lMS2d lab=vsyn}
+C {lab_pin.sym} 1080 -1050 0 0 {name=lMS2g lab=trim2_b}
+C {lab_pin.sym} 1120 -1050 0 0 {name=lMS2b lab=vdda}
+T {switch, as MS0} 1160 -1060 0 0 0.2 0.2 {}
+T {TAU MONITOR} 0 -1520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 -1450 0 0 {name=MMON W=24 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -280 -1480 0 0 {name=lMMONs lab=vdda}
+C {lab_pin.sym} -280 -1420 0 0 {name=lMMONd lab=isyn_mon}
+C {lab_pin.sym} -320 -1450 0 0 {name=lMMONg lab=vsyn}
+C {lab_pin.sym} -280 -1450 0 0 {name=lMMONb lab=vdda}
+T {copy of M9 for isyn_mon. Open, its drain rises to vdda and it carries nothing} -240 -1460 0 0 0.2 0.2 {}

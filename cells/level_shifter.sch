@@ -11,18 +11,18 @@ C {iopin.sym} -300 -180 0 0 {name=p4 lab=vssa}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=in}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=out}
 C {opin.sym} -300 -60 0 0 {name=p7 lab=out_b}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vccd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=in_b}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vccd}
-T {input inverter in the vccd domain, minimum size} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input inverter in the vccd domain, L=1 so that it leaks picoamperes at ff_hot in either state} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNI L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=in_b}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vssd}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vssd}
-T {input inverter in the vccd domain, minimum size} 40 240 0 0 0.2 0.2 {}
+T {input inverter in the vccd domain, L=1 so that it leaks picoamperes at ff_hot in either state} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=latch}

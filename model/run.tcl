@@ -13,16 +13,19 @@ namespace eval run {
 
 # DECKS
 # A template's @NAME@ fields are filled from the map, and the deck is written into the folder.
-proc run::deck {template folder map} {
+# Templates come from model/decks unless -library names another folder of the project, and the
+# deck takes the template's name unless -name gives another.
+proc run::deck {template folder map args} {
     variable root
-    set handle [open [file join $root model decks $template.sp] r]
+    set options [dict merge [dict create -library [file join model decks] -name $template] $args]
+    set handle [open [file join $root [dict get $options -library] $template.sp] r]
     set text [read $handle]
     close $handle
     set text [string map $map $text]
     if {[regexp {@[A-Z]+@} $text field]} {
         error "deck $template.sp leaves $field unfilled"
     }
-    set path [file join $folder $template.sp]
+    set path [file join $folder [dict get $options -name].sp]
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle

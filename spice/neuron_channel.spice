@@ -1,15 +1,19 @@
 .subckt neuron_channel vdda vssa vccd vssd spike_in spike_out pd rst_mem mask vb_w vb_g vb_th vb_adw itau_mon
++ tau_trim0 tau_trim1 tau_trim2 isyn_mon
 
 * LEVEL SHIFTERS
 Xshift_pd vccd vssd vdda vssa pd pd_a pd_b level_shifter
 Xshift_rst vccd vssd vdda vssa rst_mem rst_a rst_b level_shifter
 Xshift_mask vccd vssd vdda vssa mask mask_a mask_b level_shifter
+Xshift_trim0 vccd vssd vdda vssa tau_trim0 trim0_a trim0_b level_shifter
+Xshift_trim1 vccd vssd vdda vssa tau_trim1 trim1_a trim1_b level_shifter
+Xshift_trim2 vccd vssd vdda vssa tau_trim2 trim2_a trim2_b level_shifter
 
 * BIAS
 Xreference vdda vssa pd_a pd_b vbp vbn bias_ok bias_ok_n beta_reference
 
 * SYNAPSE AND MEMBRANE
-Xsynapse vdda vssa spike_in vb_w vb_g vbp pd_b rst_b isyn itau_mon dpi_synapse
+Xsynapse vdda vssa spike_in vb_w vb_g vbp pd_b rst_b isyn itau_mon trim0_b trim1_b trim2_b isyn_mon dpi_synapse
 Xmembrane vdda vssa vbp vbn isyn vmem rst_a pd_a bias_ok_n refr dpi_membrane
 
 * SPIKE, REFRACTORY AND ADAPTATION
