@@ -227,8 +227,6 @@ test startup-no-supply {a record without vdda fails} -body {
     channel::startup [makeFile "time v(spike_out) i(vprobe_itau)\n0 0 0\n1e-3 0 0\n2e-3 0 0\n" bare_startup.txt] 1.8 300e-6
 } -returnCodes error -match glob -result {*no vector v(vdda)*}
 
-cleanupTests
-
 # SUPPLY STEP
 # vdda steps from 1.62 to 1.98 V at 3 ms, bias_ok is low from drop to rise, 5 us pulses at the given times.
 proc step_record {name drop rise spikes {high 1.98}} {
@@ -268,3 +266,5 @@ test supply-step-missing {a record without bias_ok fails} -body {
     set path [makeFile "time v(vdda) v(spike_out)\n0 1.62 0\n0.004 1.98 0\n0.005 1.98 0\n" nobias.txt]
     channel::supply_step $path
 } -returnCodes error -match glob -result {*no vector v(xchannel.bias_ok)*}
+
+cleanupTests
