@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout pictures flow sim test check signoff crossings model-records clean
+.PHONY: all netlists rtl layout pictures flow sim test check cases signoff crossings model-records clean
 
 all: netlists rtl layout
 
@@ -64,6 +64,11 @@ sim: all
 # TESTS
 check:
 	tclsh tests/all.tcl
+
+# The test inputs are committed, and tests/cases.test fails until they are remade after a change
+# of the generator.
+cases:
+	tclsh tests/cases/make_cases.tcl
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

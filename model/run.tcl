@@ -113,7 +113,8 @@ proc run::write_parameters {path values} {
     close $handle
 }
 
-# A plusarg file holds one +name=value a line, every parameter once and nothing else.
+# A plusarg file holds one +name=value a line, every parameter once and nothing else. Comment
+# lines (#) may come first, as in the test inputs of tests/cases.
 proc run::read_parameters {path} {
     variable parameters
     if {![file exists $path]} {
@@ -122,6 +123,9 @@ proc run::read_parameters {path} {
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
+    while {[string index [lindex $lines 0] 0] eq "#"} {
+        set lines [lrange $lines 1 end]
+    }
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set found [dict create]
     foreach line $lines {

@@ -4,7 +4,8 @@ namespace eval waveform {
 
 # READ
 # Decks write with 'set wr_singlescale' and 'set wr_vecnames', so a file has one line of
-# vector names and one row of numbers per time point.
+# vector names and one row of numbers per time point. Comment lines (#) may come before the
+# names, as in the test inputs of tests/cases.
 proc waveform::read {path} {
     if {![file exists $path]} {
         error "waveform file $path is missing"
@@ -12,6 +13,11 @@ proc waveform::read {path} {
     set handle [open $path r]
     set lines [split [string trim [::read $handle]] "\n"]
     close $handle
+    set comments 0
+    while {[string index [lindex $lines $comments] 0] eq "#"} {
+        incr comments
+    }
+    set lines [lrange $lines $comments end]
     if {[llength $lines] < 3} {
         error "waveform file $path holds fewer than two time points"
     }
@@ -23,7 +29,7 @@ proc waveform::read {path} {
     set count [llength $names]
     set columns [lrepeat $count {}]
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set row 1
+    set row [expr {$comments + 1}]
     foreach line [lrange $lines 1 end] {
         incr row
         if {[llength $line] != $count} {
@@ -46,7 +52,7 @@ proc waveform::read {path} {
     set times [dict get $result time]
     for {set index 1} {$index < [llength $times]} {incr index} {
         if {[lindex $times $index] < [lindex $times [expr {$index - 1}]]} {
-            error "waveform file $path: time runs backwards at line [expr {$index + 2}]"
+            error "waveform file $path: time runs backwards at line [expr {$comments + $index + 2}]"
         }
     }
     return $result

@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts linearity.tcl]
+source [file join [file dirname [file normalize [info script]]] case_file.tcl]
 
 set rates {1000 2000 5000 10000 20000}
 
@@ -73,9 +74,7 @@ test missing-record {a run folder without its records fails} -body {
 test garbled-record {a garbled record fails} -body {
     set ::env(SIGNOFF_DIR) [file join [temporaryDirectory] garbled_run]
     file mkdir $::env(SIGNOFF_DIR)
-    set handle [open [file join $::env(SIGNOFF_DIR) rate_1000.txt] w]
-    puts $handle "time i(vprobe)\n0 1e-9\n1e-3 x\n4e-3 1e-9"
-    close $handle
+    file copy -force [case_file linearity_garbled.txt] [file join $::env(SIGNOFF_DIR) rate_1000.txt]
     linearity::main
 } -returnCodes error -match glob -result {*no number*} -cleanup {
     file delete -force $::env(SIGNOFF_DIR)

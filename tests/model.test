@@ -4,39 +4,11 @@ set model [file join [file dirname [file normalize [info script]]] .. model]
 source [file join $model fit.tcl]
 source [file join $model run.tcl]
 source [file join $model bench.tcl]
+source [file join [file dirname [file normalize [info script]]] case_file.tcl]
 
 # HELPERS
-# Records in the form that the decks write, one line of names and one row a time point.
-proc write_record {name names rows} {
-    set text "[join $names { }]\n"
-    foreach row $rows {
-        append text [join [lmap value $row {format %.12e $value}] { }] "\n"
-    }
-    return [makeFile $text $name]
-}
-
 proc within {value expected share} {
     expr {abs($value - $expected) <= $share * abs($expected)}
-}
-
-# Synaptic current of the DPI law: pulses at 400 us and every period after, x decaying to its floor.
-proc synapse_record {name period end tau gain strength floor rest} {
-    set rows {}
-    set x $floor
-    set last 0.0
-    set next 400e-6
-    for {set step 0} {$step <= round($end / 0.5e-6)} {incr step} {
-        set time [expr {$step * 0.5e-6}]
-        while {$time > $next} {
-            set x [expr {max($x * exp(-($next - $last) / $tau), $floor)}]
-            set x [fit::dpi_pulse $x $strength]
-            set last $next
-            set next [expr {$next + $period}]
-        }
-        set now [expr {max($x * exp(-($time - $last) / $tau), $floor)}]
-        lappend rows [list $time [expr {$rest + $gain * ($now - $floor)}] -0.25e-9]
-    }
-    return [waveform::read [write_record $name {time i(vprobe) i(vprobe_itau)} $rows]]
 }
 
 proc synapse_fit {args} {
@@ -45,80 +17,18 @@ proc synapse_fit {args} {
     }]
 }
 
-# Membrane of the model, C dV/dt = I/(1 + exp((V - Vg)/U)) - I_leak, with the leak deck's step-off
-# and the spiking deck's constant drive.
+proc read_case {name} {
+    waveform::read [case_file $name]
+}
+
+# Membrane of the model, C dV/dt = I/(1 + exp((V - Vg)/U)) - I_leak. make_cases.tcl writes the
+# leak and spiking records with the same values.
 set membrane_truth {cap 2.2e-12 leak 60e-12 split 0.048 gain_v 0.25 threshold 0.28 refractory 150e-6}
 
-proc leak_record {name drive step end} {
-    dict with ::membrane_truth {}
-    set rest [expr {$gain_v + $split * log($drive / $leak - 1)}]
-    set rows {}
-    for {set index 0} {$index <= round($end / 2e-6)} {incr index} {
-        set time [expr {$index * 2e-6}]
-        set voltage [expr {$time < $step ? $rest : max($rest - $leak / $cap * ($time - $step), 0.0)}]
-        lappend rows [list $time $voltage [expr {5e-9 * exp(($voltage - $rest) / 0.037)}] [expr {$time < $step ? -$drive : 0.0}]]
-    }
-    return [waveform::read [write_record $name {time v(vmem) i(vprobe_mem) i(vprobe_drive)} $rows]]
-}
-
-proc spiking_record {name drive end} {
-    dict with ::membrane_truth {}
-    set rows {}
-    set voltage 0.0
-    set hold 0.0
-    set pulse -1.0
-    set time_step 0.05e-6
-    set steps_per_row 20
-    for {set index 0} {$index <= round($end / $time_step)} {incr index} {
-        set time [expr {$index * $time_step}]
-        if {$time < $hold} {
-            set voltage 0.0
-        } else {
-            set voltage [expr {max($voltage + $time_step * ($drive / (1.0 + exp(($voltage - $gain_v) / $split)) - $leak) / $cap, 0.0)}]
-        }
-        if {$voltage >= $threshold} {
-            set voltage 0.0
-            set hold [expr {$time + $refractory}]
-            set pulse $time
-        }
-        if {$index % $steps_per_row == 0} {
-            set output [expr {$time - $pulse < 10e-6 ? 1.8 : 0.0}]
-            lappend rows [list $time $output $voltage [expr {-$drive}] 0.0]
-        }
-    }
-    return [waveform::read [write_record $name {time v(spike_out) v(vmem) i(vprobe_drive) i(vprobe_adapt)} $rows]]
-}
-
-# Adaptation current of the DPI law, a step of x + ln x at each spike and a decay between them.
-proc adaptation_record {name spikes end tau gain strength floor} {
-    set rows {}
-    set x $floor
-    set last 0.0
-    set queue $spikes
-    for {set index 0} {$index <= round($end / 2e-6)} {incr index} {
-        set time [expr {$index * 2e-6}]
-        while {[llength $queue] > 0 && $time >= [lindex $queue 0]} {
-            set x [expr {max($x * exp(-([lindex $queue 0] - $last) / $tau), $floor)}]
-            set x [fit::dpi_pulse $x $strength]
-            set last [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        set now [expr {max($x * exp(-($time - $last) / $tau), $floor)}]
-        set output 0.0
-        foreach spike $spikes {
-            if {$time >= $spike && $time < $spike + 10e-6} {
-                set output 1.8
-            }
-        }
-        lappend rows [list $time $output [expr {$gain * $now}]]
-    }
-    return [waveform::read [write_record $name {time v(spike_out) i(vprobe_adapt)} $rows]]
-}
-
 # SYNAPSE
-set synapse_low [synapse_record synapse_low.txt 1e-3 4.4e-3 100e-6 60e-12 50.0 1e-8 50e-12]
-set synapse_middle [synapse_record synapse_middle.txt 200e-6 3.4e-3 100e-6 60e-12 50.0 1e-8 50e-12]
-set synapse_high [synapse_record synapse_high.txt 50e-6 3.4e-3 100e-6 60e-12 50.0 1e-8 50e-12]
+set synapse_low [read_case model_synapse_1k.txt]
+set synapse_middle [read_case model_synapse_5k.txt]
+set synapse_high [read_case model_synapse_20k.txt]
 
 test synapse-known {the DPI law's own records give back tau, I_g, the strength and the floor} -body {
     set found [synapse_fit 1e-3 $synapse_low 200e-6 $synapse_middle 50e-6 $synapse_high]
@@ -145,24 +55,20 @@ test synapse-one-train {one train gives no law} -body {
 } -returnCodes error -match glob -result {*two or more trains*}
 
 test synapse-no-charge {a train that carries no charge fails} -body {
-    set rows {}
-    for {set index 0} {$index <= 8800} {incr index} {
-        lappend rows [list [expr {$index * 0.5e-6}] 50e-12 0.0]
-    }
-    set flat [waveform::read [write_record flat.txt {time i(vprobe) i(vprobe_itau)} $rows]]
+    set flat [read_case model_synapse_flat.txt]
     synapse_fit 1e-3 $flat 50e-6 $flat
 } -returnCodes error -match glob -result {*no peak*}
 
 test synapse-missing-column {a record without the probe current fails} -body {
-    set waves [waveform::read [write_record bare.txt {time v(vb_g)} {{0 1} {1e-6 1} {2e-6 1}}]]
+    set waves [read_case model_synapse_no_probe.txt]
     synapse_fit 1e-3 $waves 50e-6 $waves
 } -returnCodes error -match glob -result {*no vector i(vprobe)*}
 
 # MEMBRANE
-set leak_low [leak_record leak_low.txt 1e-9 1e-3 5e-3]
-set leak_high [leak_record leak_high.txt 2e-9 10e-3 1.2e-3]
-set spiking_low [spiking_record spiking_low.txt 1e-9 8e-3]
-set spiking_high [spiking_record spiking_high.txt 2e-9 6e-3]
+set leak_low [read_case model_leak_low.txt]
+set leak_high [read_case model_leak_high.txt]
+set spiking_low [read_case model_spiking_low.txt]
+set spiking_high [read_case model_spiking_high.txt]
 
 test membrane-known {the membrane's own records give back its parameters} -body {
     set found [fit::membrane $leak_low $leak_high $spiking_low $spiking_high]
@@ -184,13 +90,12 @@ test membrane-leak-swapped {leak records given in the wrong order fail} -body {
 } -returnCodes error -match glob -result {*fewer than three points*}
 
 test membrane-silent {a spiking record without spikes fails} -body {
-    set quiet [spiking_record quiet.txt 0.05e-9 2e-3]
+    set quiet [read_case model_spiking_quiet.txt]
     fit::membrane $leak_low $leak_high $quiet $spiking_high
 } -returnCodes error -match glob -result {*need 5 spikes*}
 
 # ADAPTATION
-set adaptation_spikes {0.6e-3 1.25e-3 2.0e-3 2.85e-3 3.8e-3 4.8e-3 5.85e-3 6.9e-3 7.95e-3 9.0e-3 10.05e-3}
-set adaptation_waves [adaptation_record adaptation.txt $adaptation_spikes 11e-3 1.7e-3 100e-12 4.0 0.01]
+set adaptation_waves [read_case model_adaptation.txt]
 
 test adaptation-known {the DPI law's own record gives back tau, I_g, the step and the floor} -body {
     set found [fit::adaptation $adaptation_waves]
@@ -199,16 +104,12 @@ test adaptation-known {the DPI law's own record gives back tau, I_g, the step an
 } -result {1 1 1 1}
 
 test adaptation-few-spikes {four spikes are too few} -body {
-    fit::adaptation [adaptation_record short.txt {0.6e-3 1.25e-3 2.0e-3 2.85e-3} 3.5e-3 1.7e-3 100e-12 4.0 0.01]
+    fit::adaptation [read_case model_adaptation_short.txt]
 } -returnCodes error -match glob -result {*need six spikes*}
 
 test adaptation-sign {a current of the wrong sign fails} -body {
-    set rows {}
-    foreach time [waveform::column $adaptation_waves time] output [waveform::column $adaptation_waves v(spike_out)] \
-        current [waveform::column $adaptation_waves i(vprobe_adapt)] {
-        lappend rows [list $time $output [expr {-$current}]]
-    }
-    fit::adaptation [waveform::read [write_record inverted.txt {time v(spike_out) i(vprobe_adapt)} $rows]]
+    set current [waveform::column $adaptation_waves i(vprobe_adapt)]
+    fit::adaptation [dict replace $adaptation_waves i(vprobe_adapt) [lmap value $current {expr {-$value}}]]
 } -returnCodes error -match glob -result {*not positive*}
 
 # OUTPUT RATE
@@ -228,37 +129,13 @@ test rate-too-few {two events in the window give no rate} -body {
     fit::output_rate {4.5e-3 5.5e-3 15e-3} 0.5e-3 4e-3 14e-3
 } -returnCodes error -match glob -result {*at least three*}
 
-# A channel record: mask falls at 625 us, then 6 us output pulses every 1.5 ms until 3 ms after the
-# release and every 1 ms after it.
-proc channel_record {name end} {
-    set starts {}
-    for {set time 1.0e-3} {$time < 3.625e-3} {set time [expr {$time + 1.5e-3}]} {
-        lappend starts $time
-    }
-    for {set time 4.2e-3} {$time < $end} {set time [expr {$time + 1e-3}]} {
-        lappend starts $time
-    }
-    set rows {}
-    for {set index 0} {$index <= round($end / 1e-6)} {incr index} {
-        set time [expr {$index * 1e-6}]
-        set output 0.0
-        foreach start $starts {
-            if {$time > $start && $time <= $start + 6e-6} {
-                set output 1.8
-            }
-        }
-        lappend rows [list $time [expr {$time < 625e-6 ? 1.8 : 0.0}] $output]
-    }
-    return [waveform::read [write_record $name {time v(mask) v(spike_out)} $rows]]
-}
-
 test channel-rate {the transistor rate is taken 4 to 14 ms after the mask falls} -body {
-    lassign [bench::channel_rate [channel_record channel.txt 14.7e-3] 1.8 1.8] release rate
+    lassign [bench::channel_rate [read_case model_channel.txt] 1.8 1.8] release rate
     list [format %.1f [expr {$release * 1e6}]] [format %.1f $rate]
 } -result {624.5 1000.0}
 
 test channel-short {a channel record that ends inside the window fails} -body {
-    bench::channel_rate [channel_record short_channel.txt 12e-3] 1.8 1.8
+    bench::channel_rate [read_case model_channel_short.txt] 1.8 1.8
 } -returnCodes error -match glob -result {*record ends before*}
 
 test model-rate-short {a model run that ends inside the window fails} -body {
@@ -266,26 +143,26 @@ test model-rate-short {a model run that ends inside the window fails} -body {
 } -returnCodes error -match glob -result {*ends before the rate window*}
 
 # PARAMETER FILE
-proc parameter_file {name lines} {
-    makeFile [join $lines "\n"] $name
-}
-set good_lines [lmap name $run::parameters {format "+%s=1.5e-6" $name}]
 
 test parameters-read {every parameter once gives the plusargs in order} -body {
-    llength [run::read_parameters [parameter_file good.params $good_lines]]
+    llength [run::read_parameters [case_file parameters_good.params]]
 } -result [llength $run::parameters]
 
 test parameters-missing {a parameter left out fails} -body {
-    run::read_parameters [parameter_file short.params [lrange $good_lines 1 end]]
+    run::read_parameters [case_file parameters_short.params]
 } -returnCodes error -match glob -result {*gives no tau_syn*}
 
 test parameters-garbled {a value that is no number fails} -body {
-    run::read_parameters [parameter_file garbled.params [lreplace $good_lines 0 0 "+tau_syn=1.0e-4x"]]
+    run::read_parameters [case_file parameters_garbled.params]
 } -returnCodes error -match glob -result {*not +name=number*}
 
 test parameters-twice {a parameter given twice fails} -body {
-    run::read_parameters [parameter_file twice.params [concat $good_lines [list [lindex $good_lines 0]]]]
+    run::read_parameters [case_file parameters_twice.params]
 } -returnCodes error -match glob -result {*given twice*}
+
+test parameters-late-comment {a comment line after the first parameter fails} -body {
+    run::read_parameters [case_file parameters_late_comment.params]
+} -returnCodes error -match glob -result {*'# note' is not +name=number*}
 
 test parameters-absent {a missing file fails} -body {
     run::read_parameters [file join [temporaryDirectory] none.params]

@@ -2,28 +2,9 @@ package require tcltest 2
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 source [file join $root scripts settle.tcl]
+source [file join $root tests case_file.tcl]
 
 # HELPERS
-# Writes a record with a power-down column that falls at the release time and a current
-# given by the expression in t (seconds after release), zero before release.
-proc write_record {name release stop expression} {
-    set text "time pd current\n"
-    set steps 4000
-    for {set step 0} {$step <= $steps} {incr step} {
-        set time [expr {$stop * $step / double($steps)}]
-        if {$time < $release} {
-            set pd 1.8
-            set value 0.0
-        } else {
-            set pd 0.0
-            set t [expr {$time - $release}]
-            set value [expr $expression]
-        }
-        append text "$time $pd $value\n"
-    }
-    return [makeFile $text $name]
-}
-
 proc settle_us {path release} {
     set waves [waveform::read $path]
     lassign [settle::measure [waveform::column $waves time] [waveform::column $waves current] \
@@ -33,58 +14,58 @@ proc settle_us {path release} {
 
 # KNOWN ANSWERS
 test settle-from-below {a step response with tau = 50 us settles after tau ln 20} -body {
-    set path [write_record below.txt 1e-3 2.5e-3 {3e-9 * (1 - exp(-$t / 50e-6))}]
+    set path [case_file settle_below.txt]
     list [settle_us $path 1e-3] [format %.2f [expr {50 * log(20)}]]
 } -result {149.79 149.79}
 
 test settle-from-above {a decay from three times final settles after tau ln 40} -body {
-    set path [write_record above.txt 1e-3 2.5e-3 {3e-9 * (1 + 2 * exp(-$t / 50e-6))}]
+    set path [case_file settle_above.txt]
     list [settle_us $path 1e-3] [format %.2f [expr {50 * log(40)}]]
 } -result {184.44 184.44}
 
 test settle-twice-tau {doubling tau doubles the settling time} -body {
-    set path [write_record slower.txt 1e-3 2.5e-3 {3e-9 * (1 - exp(-$t / 100e-6))}]
+    set path [case_file settle_slower.txt]
     settle_us $path 1e-3
 } -result {299.57}
 
 test settle-release-column {the release is found where the power-down column falls} -body {
-    set path [write_record column.txt 1e-3 2.5e-3 {3e-9 * (1 - exp(-$t / 50e-6))}]
+    set path [case_file settle_below.txt]
     settle_us $path pd
 } -result {150.10}
 
 test settle-negative-current {a current of negative sign is measured on its magnitude} -body {
-    set path [write_record negative.txt 1e-3 2.5e-3 {-3e-9 * (1 - exp(-$t / 50e-6))}]
+    set path [case_file settle_negative.txt]
     settle_us $path 1e-3
 } -result {149.79}
 
 test settle-ignores-before-release {excursions before the release do not count} -body {
-    set path [write_record early.txt 1e-3 2.5e-3 {3e-9}]
+    set path [case_file settle_constant.txt]
     settle_us $path 1e-3
 } -result {0.00}
 
 # FAILURES
 test settle-never {a ramp that never settles fails} -body {
-    set path [write_record ramp.txt 1e-3 2.5e-3 {1e-9 + 2e-6 * $t}]
+    set path [case_file settle_ramp.txt]
     settle_us $path 1e-3
 } -returnCodes error -match glob -result {*not settled*}
 
 test settle-ringing {a ringing that lasts into the final window fails} -body {
-    set path [write_record ringing.txt 1e-3 2.5e-3 {3e-9 * (1 + 0.2 * sin(2 * 3.14159 * $t / 100e-6))}]
+    set path [case_file settle_ringing.txt]
     settle_us $path 1e-3
 } -returnCodes error -match glob -result {*not settled*}
 
 test settle-zero {a current that stays at zero fails} -body {
-    set path [write_record zero.txt 1e-3 2.5e-3 {0.0}]
+    set path [case_file settle_zero.txt]
     settle_us $path 1e-3
 } -returnCodes error -match glob -result {*zero*}
 
 test settle-release-outside {a release after the record fails} -body {
-    set path [write_record late.txt 1e-3 2.5e-3 {3e-9}]
+    set path [case_file settle_constant.txt]
     settle_us $path 3e-3
 } -returnCodes error -match glob -result {*outside*}
 
 test settle-no-fall {a power-down column that never falls fails} -body {
-    set path [makeFile "time pd current\n0 1.8 1\n1 1.8 1\n2 1.8 1\n" flat.txt]
+    set path [case_file settle_flat.txt]
     settle_us $path pd
 } -returnCodes error -match glob -result {*never changes*}
 
@@ -93,11 +74,11 @@ test settle-missing {a missing file fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test settle-garbled {a garbled record fails} -body {
-    settle::main [list [makeFile "time pd current\n0 1.8 x\n1 0 1\n2 0 1\n" garbled.txt] current pd]
+    settle::main [list [case_file settle_garbled.txt] current pd]
 } -returnCodes error -match glob -result {*no number*}
 
 test settle-no-column {a record without the current column fails} -body {
-    set path [write_record nocolumn.txt 1e-3 2.5e-3 {3e-9}]
+    set path [case_file settle_constant.txt]
     settle::main [list $path itau pd]
 } -returnCodes error -match glob -result {*no vector itau*}
 
@@ -107,12 +88,12 @@ test settle-usage {too few arguments fail} -body {
 
 # The trailing 10 us mean reads the true 149.8 us about 5 us late.
 test settle-figures {the script prints microseconds and nanoamperes under the prefix} -body {
-    set path [write_record figures.txt 1e-3 2.5e-3 {3e-9 * (1 - exp(-$t / 50e-6))}]
+    set path [case_file settle_below.txt]
     exec [info nameofexecutable] [file join $root scripts settle.tcl] $path current 1e-3 unit
 } -result "unit_settle_us = 154.872\nunit_final_na = 3"
 
 test settle-script-fails {the script exits non-zero on a record that never settles} -body {
-    set path [write_record ramp_script.txt 1e-3 2.5e-3 {1e-9 + 2e-6 * $t}]
+    set path [case_file settle_ramp.txt]
     exec [info nameofexecutable] [file join $root scripts settle.tcl] $path current 1e-3
 } -returnCodes error -match glob -result {*not settled*}
 

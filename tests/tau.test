@@ -1,23 +1,9 @@
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts tau.tcl]
+source [file join [file dirname [file normalize [info script]]] case_file.tcl]
 
 # HELPERS
-# Rest level, then a step to the peak at 1 ms and an exponential decay with time constant tau.
-proc decay_record {name tau peak rest} {
-    set text "time i(vprobe)\n"
-    for {set step 0} {$step <= 400} {incr step} {
-        set time [expr {$step * 5e-6}]
-        if {$time < 1e-3} {
-            set value $rest
-        } else {
-            set value [expr {$rest + $peak * exp(-($time - 1e-3) / $tau)}]
-        }
-        append text [format "%.9e %.9e\n" $time $value]
-    }
-    return [makeFile $text $name]
-}
-
 proc fit_record {path} {
     set waves [waveform::read $path]
     set times [waveform::column $waves time]
@@ -30,11 +16,11 @@ proc fit_record {path} {
 
 # FIT
 test fit-known {a 100 us decay fits to 100 us} -body {
-    format %.1f [fit_record [decay_record known.txt 100e-6 4e-9 0]]
+    format %.1f [fit_record [case_file tau_known.txt]]
 } -result {100.0}
 
 test fit-offset {a decay onto a negative rest level still fits to 60 us} -body {
-    format %.1f [fit_record [decay_record offset.txt 60e-6 4e-9 -80e-12]]
+    format %.1f [fit_record [case_file tau_offset.txt]]
 } -result {60.0}
 
 test fit-rising {a growing signal fails instead of giving a negative tau} -body {
@@ -46,7 +32,7 @@ test fit-negative {a window that reaches below zero fails} -body {
 } -returnCodes error -match glob -result {*not positive*}
 
 test window-share {the window runs from 80% to 20% of the peak} -body {
-    set path [decay_record window.txt 100e-6 1e-9 0]
+    set path [case_file tau_window.txt]
     set waves [waveform::read $path]
     lassign [tau::window [waveform::column $waves time] [waveform::column $waves i(vprobe)] 0.9e-3 0] from to
     # ln(1/0.8) and ln(1/0.2) times 100 us, within the 5 us grid's interpolation error
@@ -62,7 +48,7 @@ test read-missing {a missing record fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test read-garbled {a garbled record fails} -body {
-    fit_record [makeFile "time i(vprobe)\n0 1e-12\n1e-3 abc\n2e-3 1e-12\n" garbled.txt]
+    fit_record [case_file tau_garbled.txt]
 } -returnCodes error -match glob -result {*no number*}
 
 cleanupTests

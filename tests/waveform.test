@@ -1,25 +1,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts waveform.tcl]
-
-# HELPERS
-proc write_case {name text} {
-    return [makeFile $text $name]
-}
-
-proc ramp_record {} {
-    # v rises 0 to 10 over 10 s, then falls back to 0 by 20 s
-    set text "time v\n"
-    for {set step 0} {$step <= 20} {incr step} {
-        set value [expr {$step <= 10 ? $step : 20 - $step}]
-        append text "$step.0 $value.0\n"
-    }
-    return [write_case ramp.txt $text]
-}
+source [file join [file dirname [file normalize [info script]]] case_file.tcl]
 
 # READING
 test read-columns {both columns come back by name} -body {
-    set waves [waveform::read [ramp_record]]
+    set waves [waveform::read [case_file waveform_ramp.txt]]
     list [llength [waveform::column $waves time]] [lindex [waveform::column $waves V] 10]
 } -result {21 10.0}
 
@@ -28,24 +14,36 @@ test read-missing {a missing file fails} -body {
 } -returnCodes error -match glob -result {*missing*}
 
 test read-garbled {a field that is no number fails} -body {
-    waveform::read [write_case garbled.txt "time v\n0 1\n1 nan\n2 3\n"]
+    waveform::read [case_file waveform_garbled.txt]
 } -returnCodes error -match glob -result {*no number*}
 
 test read-ragged {a short row fails} -body {
-    waveform::read [write_case ragged.txt "time v\n0 1\n1\n2 3\n"]
+    waveform::read [case_file waveform_ragged.txt]
 } -returnCodes error -match glob -result {*fields*}
 
 test read-no-time {a file without its time column fails} -body {
-    waveform::read [write_case notime.txt "v w\n0 1\n1 2\n2 3\n"]
+    waveform::read [case_file waveform_no_time.txt]
 } -returnCodes error -match glob -result {*time column*}
 
 test read-backwards {time that runs backwards fails} -body {
-    waveform::read [write_case backwards.txt "time v\n0 1\n2 2\n1 3\n"]
+    waveform::read [case_file waveform_backwards.txt]
 } -returnCodes error -match glob -result {*backwards*}
+
+test read-comments {comment lines before the names are skipped and counted in line numbers} -body {
+    set handle [open [case_file waveform_garbled.txt] r]
+    set first [gets $handle]
+    close $handle
+    list [string match "# Written by*" $first] [catch {waveform::read [case_file waveform_garbled.txt]} message] \
+        [string match "*line 4 holds 'nan'*" $message]
+} -result {1 1 1}
+
+test read-late-comment {a comment line after the names fails} -body {
+    waveform::read [case_file waveform_late_comment.txt]
+} -returnCodes error -match glob -result {*line 4 holds '#'*}
 
 # CROSSINGS
 test crossings-rise-fall {rising and falling edges are told apart} -body {
-    set waves [waveform::read [ramp_record]]
+    set waves [waveform::read [case_file waveform_ramp.txt]]
     set times [waveform::column $waves time]
     set values [waveform::column $waves v]
     list [waveform::crossings $times $values 2.5 rise] [waveform::crossings $times $values 2.5 fall]
@@ -57,12 +55,12 @@ test crossings-direction {an unknown direction fails} -body {
 
 # AVERAGE
 test average-triangle {mean of the whole triangle is half its peak} -body {
-    set waves [waveform::read [ramp_record]]
+    set waves [waveform::read [case_file waveform_ramp.txt]]
     format %.6f [waveform::average [waveform::column $waves time] [waveform::column $waves v] 0 20]
 } -result {5.000000}
 
 test average-part {mean over a window that starts between points} -body {
-    set waves [waveform::read [ramp_record]]
+    set waves [waveform::read [case_file waveform_ramp.txt]]
     format %.6f [waveform::average [waveform::column $waves time] [waveform::column $waves v] 2.5 7.5]
 } -result {5.000000}
 

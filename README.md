@@ -64,7 +64,7 @@ make sim     # netlists and sequencer build, then the channel bench at tt: outpu
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-Both commands build everything they need from source. Outside CI, `make crossings` runs the crossings of the ranges, `make model-records` the model's long sweeps, `make flow` the sequencer's flow alone, `make pictures` the layout pictures and `bash scripts/datasheet_plots.sh` the datasheet's curves (it installs gnuplot from Debian's packages when missing). `make test` is what `.ci/run` calls. On 2026-12-23 a run of `.ci/run` on a clean clone at commit 1558bc0, on 8 cores, spent 1219 s in `make test`, while the datasheet's plot script ran beside it.
+Both commands build everything they need from source. `make cases` remakes the test inputs in tests/cases after a change of their generator, which `make check` compares with the committed files. Outside CI, `make crossings` runs the crossings of the ranges, `make model-records` the model's long sweeps, `make flow` the sequencer's flow alone, `make pictures` the layout pictures and `bash scripts/datasheet_plots.sh` the datasheet's curves (it installs gnuplot from Debian's packages when missing). `make test` is what `.ci/run` calls. On 2026-12-23 a run of `.ci/run` on a clean clone at commit 1558bc0, on 8 cores, spent 1219 s in `make test`, while the datasheet's plot script ran beside it.
 
 The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, Magic, Netgen and KLayout for the drawn cells, OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
 
@@ -106,5 +106,5 @@ The bias pins are gate voltages. In every bench each pin is driven by a diode-co
 | crossings | the configuration and runner of `make crossings`, outside CI |
 | flow | the sequencer's OpenROAD configuration, SDC and final report |
 | model | the real-number SystemVerilog model, its bench against the transistors and its decks |
-| tests | tests of the measurements and the sequencer, planted faults |
+| tests | tests of the measurements and the sequencer, planted faults, and in tests/cases the test inputs with their generator |
 | doc | datasheet, design review, design notes, the curves and the layout pictures |
