@@ -27,7 +27,7 @@ apd_out [pd_req] [pd_source] trigger_output
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(spike_out) i(vprobe_vdda)
+save v(pd) v(spike_out) i(vprobe_vdda) i(vprobe_vccd)
 run
-wrdata powerdown.txt v(pd) v(spike_out) i(vprobe_vdda)
+wrdata powerdown.txt v(pd) v(spike_out) i(vprobe_vdda) i(vprobe_vccd)
 .endc

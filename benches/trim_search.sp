@@ -15,9 +15,9 @@ Vprobe_vdda vdda_supply vdda 0
 Vccd vccd 0 {vdd_dig}
 
 * CONTROLS
-* The channel is awake from the operating point, so that the reference and the synapse's gain
-* node start settled, and runs with its output masked, as on a tester.
-Vpd pd_source 0 0
+* Each code is set in power-down, then the channel wakes and takes one pulse with its output
+* masked, as on a tester.
+Vpd pd_source 0 PWL(@PD@)
 Rpd pd_source pd 1k
 Vrst rst_source 0 0
 Rrst rst_source rst_mem 1k

@@ -176,32 +176,32 @@ C {lab_pin.sym} 920 -700 0 0 {name=l80 lab=vdda}
 T {power-down pin, long so its off current stays under I_tau/10} 960 -710 0 0 0.2 0.2 {}
 T {TRIM SEGMENTS} 0 -1320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -1150 0 0 {name=S0 model=cap_mim_m3_1 W=4.34 L=4.34 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 -1180 0 0 {name=lS0t lab=segment0}
-C {lab_pin.sym} -300 -1120 0 0 {name=lS0b lab=vdda}
+C {lab_pin.sym} -300 -1180 0 0 {name=lS0t lab=vsyn}
+C {lab_pin.sym} -300 -1120 0 0 {name=lS0b lab=segment0}
 T {S0, 0.061 of the code-4 total, the smallest step of the ladder} -240 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -1050 0 0 {name=MS0 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -1080 0 0 {name=lMS0s lab=segment0}
-C {lab_pin.sym} -280 -1020 0 0 {name=lMS0d lab=vsyn}
+C {lab_pin.sym} -280 -1080 0 0 {name=lMS0s lab=vdda}
+C {lab_pin.sym} -280 -1020 0 0 {name=lMS0d lab=segment0}
 C {lab_pin.sym} -320 -1050 0 0 {name=lMS0g lab=trim0_b}
 C {lab_pin.sym} -280 -1050 0 0 {name=lMS0b lab=vdda}
-T {switch between vsyn and the top plate. On the vdda side, an open plate followed vsyn above vdda and was clamped by the switch junction} -240 -1060 0 0 0.2 0.2 {}
+T {switch on the bottom plate with its full Vsg, since on vsyn its body effect left it nearly off at ss_cold. The code is set in power-down, so an open plate is left at vdda} -240 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -1150 0 0 {name=S1 model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -1180 0 0 {name=lS1t lab=segment1}
-C {lab_pin.sym} 400 -1120 0 0 {name=lS1b lab=vdda}
+C {lab_pin.sym} 400 -1180 0 0 {name=lS1t lab=vsyn}
+C {lab_pin.sym} 400 -1120 0 0 {name=lS1b lab=segment1}
 T {S1, 0.128 of the code-4 total} 460 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -1050 0 0 {name=MS1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -1080 0 0 {name=lMS1s lab=segment1}
-C {lab_pin.sym} 420 -1020 0 0 {name=lMS1d lab=vsyn}
+C {lab_pin.sym} 420 -1080 0 0 {name=lMS1s lab=vdda}
+C {lab_pin.sym} 420 -1020 0 0 {name=lMS1d lab=segment1}
 C {lab_pin.sym} 380 -1050 0 0 {name=lMS1g lab=trim1_b}
 C {lab_pin.sym} 420 -1050 0 0 {name=lMS1b lab=vdda}
 T {switch, as MS0} 460 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -1150 0 0 {name=S2 model=cap_mim_m3_1 W=9.23 L=9.23 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -1180 0 0 {name=lS2t lab=segment2}
-C {lab_pin.sym} 1100 -1120 0 0 {name=lS2b lab=vdda}
+C {lab_pin.sym} 1100 -1180 0 0 {name=lS2t lab=vsyn}
+C {lab_pin.sym} 1100 -1120 0 0 {name=lS2b lab=segment2}
 T {S2, 0.266 of the code-4 total, in at code 4 in place of part of C1} 1160 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -1050 0 0 {name=MS2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -1080 0 0 {name=lMS2s lab=segment2}
-C {lab_pin.sym} 1120 -1020 0 0 {name=lMS2d lab=vsyn}
+C {lab_pin.sym} 1120 -1080 0 0 {name=lMS2s lab=vdda}
+C {lab_pin.sym} 1120 -1020 0 0 {name=lMS2d lab=segment2}
 C {lab_pin.sym} 1080 -1050 0 0 {name=lMS2g lab=trim2_b}
 C {lab_pin.sym} 1120 -1050 0 0 {name=lMS2b lab=vdda}
 T {switch, as MS0} 1160 -1060 0 0 0.2 0.2 {}

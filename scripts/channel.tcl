@@ -69,9 +69,10 @@ proc channel::mismatch {path vdd vdd_dig intervals} {
 }
 
 # POWER-DOWN BENCH
-# Current from settle after pd entry to settle + span, whether entry fell in an output pulse, and
-# the highest spike_out from 1 us after entry to the release (or the end of the record).
-proc channel::powerdown {path vdd vdd_dig settle span} {
+# vdda and vccd currents from settle after pd entry to settle + span, the vccd current over the
+# millisecond before entry, in operation, whether entry fell in an output pulse, and the highest spike_out from
+# 1 us after entry to the release (or the end of the record).
+proc channel::powerdown {path vdd vdd_dig settle span {before 1e-3}} {
     set waves [waveform::read $path]
     set times [waveform::column $waves time]
     set pd [waveform::column $waves v(pd)]
@@ -83,6 +84,12 @@ proc channel::powerdown {path vdd vdd_dig settle span} {
     check_window $waves [expr {$entry + $settle}] $span
     set current [waveform::average $times [waveform::column $waves i(vprobe_vdda)] \
         [expr {$entry + $settle}] [expr {$entry + $settle + $span}]]
+    set digital [waveform::column $waves i(vprobe_vccd)]
+    set digital_down [waveform::average $times $digital [expr {$entry + $settle}] [expr {$entry + $settle + $span}]]
+    if {$entry - $before - 10e-6 < [lindex $times 0]} {
+        error "the record holds no [expr {$before * 1e3}] ms of operation before pd entry"
+    }
+    set digital_up [waveform::average $times $digital [expr {$entry - $before - 10e-6}] [expr {$entry - 10e-6}]]
     set output [waveform::column $waves v(spike_out)]
     set in_pulse [expr {[waveform::value_at $times $output $entry] > 0.5 * $vdd}]
 
@@ -94,7 +101,8 @@ proc channel::powerdown {path vdd vdd_dig settle span} {
         }
     }
     set highest [peak $times $output [expr {$entry + 1e-6}] $release]
-    return [dict create idd_na [expr {$current * 1e9}] entry_in_pulse $in_pulse entry_us [expr {$entry * 1e6}] \
+    return [dict create idd_na [expr {$current * 1e9}] vccd_down_na [expr {$digital_down * 1e9}] \
+        vccd_up_na [expr {$digital_up * 1e9}] entry_in_pulse $in_pulse entry_us [expr {$entry * 1e6}] \
         spike_out_v $highest spike_out_share [expr {$highest / $vdd}]]
 }
 

@@ -1,12 +1,14 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here tau.tcl]
+source [file join $here rate.tcl]
 source [file join $here .. model run.tcl]
 
 namespace eval trim {
-    variable order {4 4 0 1 2 3 5 6 7 4} ;# codes in the search: a priming pulse, then code 4 first and last
-    variable first 500e-6                ;# s, first input pulse, after the wake-up
-    variable period 1000e-6              ;# s, one pulse for each code
-    variable lead 250e-6                 ;# s, code change ahead of its pulse
+    variable order {4 0 1 2 3 5 6 7 4}   ;# codes in the search, code 4 first and last
+    variable slot 1.0e-3                 ;# s, one code: power-down, wake-up, one pulse and its decay
+    variable hold 20e-6                  ;# s, pd asserted at the start of each slot
+    variable change 10e-6                ;# s, code set this long into the power-down
+    variable wake 600e-6                 ;# s, from pd release to the input pulse
     variable settle 2e-6                 ;# s, peak searched from this long after a pulse
     variable target 100.0                ;# us
     variable band 4.0                    ;# %, trimmed tau around the target
@@ -63,23 +65,49 @@ proc trim::header_at {source folder temperature} {
     return $path
 }
 
+# TIMING
+# Every code gets a slot that starts in power-down, so that the synapse's node is pinned to vdda
+# while the code changes. An open segment's plate is then left at vdda, where vsyn never lifts it
+# above the switch's junction. Each pulse starts from rest, as in the tau bench.
+proc trim::pulse_time {index} {
+    variable slot
+    variable hold
+    variable wake
+    return [expr {$index * $slot + $hold + $wake}]
+}
+
+# PWL points of pd: asserted for hold at the start of every slot, 10 ns edges.
+proc trim::power_down {count high} {
+    variable slot
+    variable hold
+    set points [list 0 $high]
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$index * $slot}]
+        if {$index > 0} {
+            lappend points [format %.9g $start] 0 [format %.9g [expr {$start + 10e-9}]] $high
+        }
+        lappend points [format %.9g [expr {$start + $hold}]] $high [format %.9g [expr {$start + $hold + 10e-9}]] 0
+    }
+    return $points
+}
+
 # REGISTER
-# PWL points for each trim bit: every code is set lead ahead of its pulse, with a 10 ns edge.
-proc trim::register {codes vdd_dig} {
-    variable first
-    variable period
-    variable lead
+# PWL points for each trim bit: every code is set inside the power-down of its slot, with a 10 ns
+# edge. An inverted register gives each bit's complement, as the segment switches' gates take it.
+proc trim::register {codes high {inverted 0}} {
+    variable slot
+    variable change
     set points [dict create 0 {} 1 {} 2 {}]
     set previous {}
     set index 0
     foreach code $codes {
-        set start [expr {$first + $index * $period - $lead}]
+        set start [expr {$index * $slot + $change}]
         foreach bit {0 1 2} {
-            set level [expr {(($code >> $bit) & 1) * $vdd_dig}]
+            set level [expr {((($code >> $bit) & 1) ^ $inverted) * $high}]
             if {$previous eq {}} {
                 dict lappend points $bit 0 $level
             } else {
-                set before [expr {(($previous >> $bit) & 1) * $vdd_dig}]
+                set before [expr {((($previous >> $bit) & 1) ^ $inverted) * $high}]
                 dict lappend points $bit [format %.9g $start] $before [format %.9g [expr {$start + 10e-9}]] $level
             }
         }
@@ -90,27 +118,24 @@ proc trim::register {codes vdd_dig} {
 }
 
 # DECAYS
-# The local decay constant of the DPI moves with its current and with the charge left in the leak
-# stack by the pulse before, so the first pulse only primes the synapse and sets the band of
-# current over which every later pulse is fitted: from 80% to 20% of its peak above the rest
-# current before it, as in the tau bench. A pulse from rest decays about 2% faster than one that
-# follows another. Later pulses start from the tail of the one before and peak higher. Each decay
-# is read up to the next code change, whose charge step on the integrating node shows as a spike on
-# the monitor. Returns the rest current and tau of every pulse after the first.
+# tau of each slot's pulse, fitted from 80% to 20% of its peak above the rest current in the 50 us
+# before it, as in the tau bench. The decay is read to the end of the slot. Returns the largest rest
+# current and tau of every pulse.
 proc trim::decays {path count} {
-    variable first
-    variable period
-    variable lead
+    variable slot
     variable settle
     set waves [waveform::read $path]
     set times [waveform::column $waves time]
     set current [waveform::column $waves i(vmeter)]
-    set rest [waveform::average $times $current [expr {$first - 100e-6}] [expr {$first - 10e-6}]]
-    set levels {}
+    set rests {}
     set result {}
     for {set index 0} {$index < $count} {incr index} {
-        set onset [expr {$first + $index * $period}]
-        set end [expr {$onset + $period - $lead - 1e-6}]
+        set onset [pulse_time $index]
+        set end [expr {($index + 1) * $slot - 1e-6}]
+        if {$end > [lindex $times end]} {
+            error "the record holds no decay after the pulse at [expr {$onset * 1e6}] us"
+        }
+        set rest [waveform::average $times $current [expr {$onset - 55e-6}] [expr {$onset - 5e-6}]]
         set slice_times {}
         set slice_values {}
         foreach time $times value $current {
@@ -119,21 +144,18 @@ proc trim::decays {path count} {
                 lappend slice_values $value
             }
         }
-        if {[llength $slice_times] < 10} {
-            error "the record holds no decay after the pulse at [expr {$onset * 1e6}] us"
-        }
-        if {$index == 0} {
-            lassign [tau::window $slice_times $slice_values [expr {$onset + $settle}] $rest] from to
-            set levels [lmap time [list $from $to] {waveform::value_at $slice_times $slice_values $time}]
-        } else {
-            lassign [band $slice_times $slice_values [expr {$onset + $settle}] $levels] from to
-        }
-        if {$index > 0} {
-            set above [lmap value $slice_values {expr {$value - $rest}}]
-            lappend result [expr {1e6 * [tau::fit $slice_times $above $from $to]}]
-        }
+        lassign [tau::window $slice_times $slice_values [expr {$onset + $settle}] $rest] from to
+        set above [lmap value $slice_values {expr {$value - $rest}}]
+        lappend result [expr {1e6 * [tau::fit $slice_times $above $from $to]}]
+        lappend rests $rest
     }
-    return [list $rest $result]
+    return [list [tcl::mathfunc::max {*}$rests] $result]
+}
+
+# Internal spikes in a record of the channel, which must be none while decays are read.
+proc trim::spikes {path vdd} {
+    set waves [waveform::read $path]
+    return [llength [rate::events [waveform::column $waves time] [waveform::column $waves v(xchannel.spike)] $vdd]]
 }
 
 # Times after the peak at which values fall through the upper and then the lower level.
@@ -239,31 +261,33 @@ proc trim::environment {name} {
     return $::env($name)
 }
 
-proc trim::run {folder name header codes stop vdd_dig} {
-    variable first
-    variable period
+proc trim::run {folder name header codes vdd vdd_dig} {
+    variable slot
+    variable hold
+    variable wake
     set points [register $codes $vdd_dig]
     set map [list @HEADER@ $header @NETLIST@ [environment SIGNOFF_NETLIST] @ROOT@ $run::root \
+        @PD@ [power_down [llength $codes] $vdd_dig] \
         @TRIM0@ [dict get $points 0] @TRIM1@ [dict get $points 1] @TRIM2@ [dict get $points 2] \
-        @FIRST@ $first @PERIOD@ $period @PULSES@ [llength $codes] @STOP@ $stop @RECORD@ $name]
+        @FIRST@ [pulse_time 0] @PERIOD@ $slot @PULSES@ [llength $codes] \
+        @STOP@ [expr {[llength $codes] * $slot}] @RECORD@ $name]
     run::spice [run::deck trim_search $folder $map -library benches -name $name]
-    return [decays [file join $folder $name.txt] [llength $codes]]
+    set record [file join $folder $name.txt]
+    return [list {*}[decays $record [llength $codes]] [spikes $record $vdd]]
 }
 
 proc trim::main {} {
     variable order
-    variable first
-    variable period
     set folder [environment SIGNOFF_DIR]
+    set vdd [environment SIGNOFF_VDD]
     set vdd_dig [environment SIGNOFF_VDD_DIG]
     set temperature [environment SIGNOFF_TEMP]
     set corner [environment SIGNOFF_HEADER]
 
     # SEARCH AT 27 C
-    set stop [expr {$first + [llength $order] * $period}]
-    lassign [run $folder search [header_at $corner $folder 27] $order $stop $vdd_dig] rest taus
+    lassign [run $folder search [header_at $corner $folder 27] $order $vdd $vdd_dig] rest taus spikes
     set table [dict create]
-    foreach code [lrange $order 2 end-1] tau [lrange $taus 1 end-1] {
+    foreach code [lrange $order 1 end-1] tau [lrange $taus 1 end-1] {
         dict set table $code $tau
     }
     set first_tau [lindex $taus 0]
@@ -278,14 +302,20 @@ proc trim::main {} {
     lassign [sweep $ladder] worst low high
 
     # TAU AT THE CORNER'S TEMPERATURE WITH THAT CODE
-    set corner_stop [expr {$first + 2 * $period}]
-    lassign [run $folder corner [header_at $corner $folder $temperature] [list 4 $code] $corner_stop $vdd_dig] \
-        corner_rest corner_taus
+    # A corner at 27 C has read it already in the search.
+    if {$temperature == 27} {
+        set trimmed [dict get $table $code]
+    } else {
+        lassign [run $folder corner [header_at $corner $folder $temperature] [list $code] $vdd $vdd_dig] \
+            corner_rest corner_taus corner_spikes
+        set trimmed [lindex $corner_taus 0]
+        incr spikes $corner_spikes
+    }
 
     # FIGURES
     waveform::figure trim_code $code
     waveform::figure trim_error_pct $error
-    waveform::figure tau_trimmed_us [lindex $corner_taus 0]
+    waveform::figure tau_trimmed_us $trimmed
     waveform::figure code4_repeat_pct [expr {100.0 * abs($last_tau - $first_tau) / $first_tau}]
     foreach entry $codes {
         waveform::figure tau_code${entry}_us [dict get $table $entry]
@@ -294,6 +324,7 @@ proc trim::main {} {
     waveform::figure sweep_low_us $low
     waveform::figure sweep_high_us $high
     waveform::figure monitor_rest_pa [expr {1e12 * $rest}]
+    waveform::figure internal_spikes $spikes
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -45,6 +45,19 @@ test powerdown-known {current after pd entry, entered during a pulse} -body {
     list [format %.3f [dict get $figures idd_na]] [dict get $figures entry_in_pulse]
 } -result {2.000 1}
 
+test powerdown-vccd-known {vccd current in the millisecond before entry and after entry} -body {
+    set figures [channel::powerdown [case_file powerdown_in_pulse.txt] 1.8 1.8 1e-3 2e-3]
+    list [format %.3f [dict get $figures vccd_up_na]] [format %.3f [dict get $figures vccd_down_na]]
+} -result {0.300 0.070}
+
+test powerdown-vccd-short {an entry with less than a millisecond of operation before it fails} -body {
+    channel::powerdown [case_file powerdown_in_pulse.txt] 1.8 1.8 1e-3 2e-3 3.5e-3
+} -returnCodes error -match glob -result {*no 3.5 ms of operation*}
+
+test powerdown-no-vccd {a record without the vccd probe fails} -body {
+    channel::powerdown [case_file powerdown_no_vccd.txt] 1.8 1.8 1e-3 2e-3
+} -returnCodes error -match glob -result {*no vector i(vprobe_vccd)*}
+
 test powerdown-outside-pulse {an entry between pulses is told apart} -body {
     set path [case_file powerdown_between.txt]
     dict get [channel::powerdown $path 1.8 1.8 1e-3 2e-3] entry_in_pulse

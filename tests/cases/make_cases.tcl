@@ -8,6 +8,7 @@ namespace eval cases {
 }
 source [file join $cases::folder .. .. model fit.tcl]
 source [file join $cases::folder .. .. model run.tcl]
+source [file join $cases::folder .. .. scripts trim.tcl]
 
 # ARGUMENTS
 # A folder given as argument receives the cases instead of this one. With -dense every record keeps
@@ -151,7 +152,7 @@ cases::text adaptation_no_spike_out.txt "time v(vmem)\n0 0\n1e-6 0.1\n2e-6 0.2\n
 
 # CHANNEL
 # Columns every 1 us: mask falls at mask_fall, pd rises at pd_rise, 5 us output pulses start at the
-# given times, and the supply current is constant.
+# given times, and the supply currents are constant on each side of pd_rise.
 proc cases::channel_record {name mask_fall spikes end current {pd_rise 1.0}} {
     set rows {}
     for {set step 0} {$step <= round($end * 1e6)} {incr step} {
@@ -165,9 +166,10 @@ proc cases::channel_record {name mask_fall spikes end current {pd_rise 1.0}} {
         set mask [expr {$time < $mask_fall ? 1.8 : 0.0}]
         set pd [expr {$time < $pd_rise ? 0.0 : 1.8}]
         set flowing [expr {$time < $pd_rise ? $current : 0.1 * $current}]
-        lappend rows [list $time $mask $pd $level $flowing]
+        set digital [expr {$time < $pd_rise ? 3e-10 : 7e-11}]
+        lappend rows [list $time $mask $pd $level $flowing $digital]
     }
-    thinned $name {time v(mask) v(pd) v(spike_out) i(vprobe_vdda)} $rows
+    thinned $name {time v(mask) v(pd) v(spike_out) i(vprobe_vdda) i(vprobe_vccd)} $rows
 }
 
 cases::channel_record channel_known.txt 1e-3 {0.5e-3 2e-3 4e-3 6e-3 8e-3 10e-3} 12e-3 10e-9
@@ -214,16 +216,17 @@ proc cases::powerdown_record {name level bump {release 1.0}} {
         } else {
             set output $level
         }
-        lappend rows [list $time $pd $output 2e-9]
+        lappend rows [list $time $pd $output 2e-9 1e-11]
     }
-    thinned $name {time v(pd) v(spike_out) i(vprobe_vdda)} $rows
+    thinned $name {time v(pd) v(spike_out) i(vprobe_vdda) i(vprobe_vccd)} $rows
 }
 
 cases::powerdown_record powerdown_clamped.txt 0.02 0.12
 cases::powerdown_record powerdown_floating.txt 0.87 0.5
 cases::powerdown_record powerdown_released.txt 0.02 0.12 5.5e-3
-cases::text powerdown_garbled.txt "time v(pd) v(spike_out) i(vprobe_vdda)\n0 0 0 1e-9\n1e-6 0 x 1e-9\n2e-6 0 0 1e-9\n"
-cases::text powerdown_no_output.txt "time v(pd) i(vprobe_vdda)\n0 0 1e-9\n1e-3 1.8 1e-9\n5e-3 1.8 1e-9\n"
+cases::text powerdown_garbled.txt "time v(pd) v(spike_out) i(vprobe_vdda) i(vprobe_vccd)\n0 0 0 1e-9 0\n1e-6 0 x 1e-9 0\n2e-6 0 0 1e-9 0\n"
+cases::text powerdown_no_vccd.txt "time v(pd) v(spike_out) i(vprobe_vdda)\n0 0 0 1e-9\n2e-3 0 0 1e-9\n3e-3 1.8 0 1e-9\n6.5e-3 1.8 0 1e-9\n"
+cases::text powerdown_no_output.txt "time v(pd) i(vprobe_vdda) i(vprobe_vccd)\n0 0 1e-9 0\n1.5e-3 0 1e-9 0\n2e-3 1.8 1e-9 0\n5e-3 1.8 1e-9 0\n"
 
 # rst_mem falls at 0.4 ms and mask at 1.6 ms. Internal and output pulses of 5 us start at the
 # given times.
@@ -615,3 +618,54 @@ cases::text waveform_ragged.txt "time v\n0 1\n1\n2 3\n"
 cases::text waveform_no_time.txt "v w\n0 1\n1 2\n2 3\n"
 cases::text waveform_backwards.txt "time v\n0 1\n2 2\n1 3\n"
 cases::text waveform_late_comment.txt "time v\n0 1\n# note\n2 3\n"
+
+# TRIM SEARCH
+# Monitor current every 1 us on the trim bench's slots (timing from scripts/trim.tcl): in each slot
+# a 3 pA rest, a spike of 20 nA for 1 us where the code changes, then the pulse, a 1 us rise to its
+# peak above rest and an exponential decay with its own tau. Internal spikes (1.8 V, 5 us) start at
+# the given times.
+proc cases::trim_record {name peaks taus {spikes {}}} {
+    set rest 3e-12
+    set count [llength $peaks]
+    set rows {}
+    for {set step 0} {$step <= round($count * $trim::slot * 1e6)} {incr step} {
+        set time [expr {$step * 1e-6}]
+        set value $rest
+        set index [expr {min($count - 1, int(floor($time / $trim::slot)))}]
+        set onset [trim::pulse_time $index]
+        set age [expr {$time - $onset}]
+        set peak [lindex $peaks $index]
+        if {abs($time - $index * $trim::slot - $trim::change) < 0.6e-6} {
+            set value 20e-9
+        } elseif {$age > 0 && $age <= 1e-6} {
+            set value [expr {$rest + $peak * $age / 1e-6}]
+        } elseif {$age > 1e-6} {
+            set value [expr {$rest + $peak * exp(-($age - 1e-6) / [lindex $taus $index])}]
+        }
+        set level 0.0
+        foreach start $spikes {
+            if {$time > $start && $time <= $start + 5e-6} {
+                set level 1.8
+            }
+        }
+        lappend rows [list [format %.9e $time] [format %.9e $value] $level]
+    }
+    thinned $name {time i(vmeter) v(xchannel.spike)} $rows Inf $cases::fit_tolerance
+}
+
+cases::trim_record trim_known.txt {1e-9 1.2e-9 1.3e-9 1.25e-9 1.4e-9} {95e-6 98e-6 100e-6 90e-6 110e-6}
+cases::trim_record trim_no_pulse.txt {1e-9 1.2e-9 0 1.25e-9 1.4e-9} {95e-6 98e-6 100e-6 90e-6 110e-6}
+cases::trim_record trim_spiking.txt {1e-9 1.2e-9 1.3e-9 1.25e-9 1.4e-9} {95e-6 98e-6 100e-6 90e-6 110e-6} {2.3e-3 3.1e-3}
+cases::text trim_garbled.txt "time i(vmeter) v(xchannel.spike)\n0 3e-12 0\n1e-3 zero 0\n5e-3 3e-12 0\n"
+cases::text trim_no_spike.txt "time i(vmeter)\n0 3e-12\n1e-3 3e-12\n5e-3 3e-12\n"
+
+# A corner header as signoff writes it, at 0 C with the ss sheet's xhigh_tc.
+set header ".param MC_MM_SWITCH=0\n.include models.spice\n.option seed=1\n.temp 0\n.param vdd=1.62\n.param xhigh_tc=1.0672\n"
+cases::text trim_header_cold.spice $header
+cases::text trim_header_no_temp.spice [string map {".temp 0\n" ""} $header]
+cases::text trim_header_two_temps.spice "$header.temp 70\n"
+
+# TRIM MEAN
+cases::record trim_mean_code0.txt {time i(vprobe)} {{0 1.0e-9} {1.4e-3 1.5e-9} {3.4e-3 1.5e-9}}
+cases::record trim_mean_code4.txt {time i(vprobe)} {{0 1.0e-9} {1.4e-3 1.6e-9} {3.4e-3 1.6e-9}}
+cases::record trim_mean_code7.txt {time i(vprobe)} {{0 1.0e-9} {1.4e-3 1.68e-9} {3.4e-3 1.68e-9}}
