@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here fit.tcl]
 source [file join $here run.tcl]
 source [file join $here .. scripts channel.tcl]
+source [file join $here .. scripts trim.tcl]
 
 namespace eval bench {
     variable input_rate 5000       ;# Hz
@@ -39,6 +40,25 @@ proc bench::pulse_width {waves} {
         error "spike_out holds no whole pulse"
     }
     return [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
+}
+
+# TRIM LADDER
+# tau at every code over tau at code 4, from one pulse for each code in the trim search's slots.
+proc bench::ladder {folder map vdd} {
+    set codes {4 0 1 2 3 5 6 7}
+    set points [trim::register $codes $vdd 1]
+    set map [concat $map [list @PD@ [trim::power_down [llength $codes] $vdd] \
+        @PDB@ [trim::power_down [llength $codes] $vdd 1] \
+        @TRIM0@ [dict get $points 0] @TRIM1@ [dict get $points 1] @TRIM2@ [dict get $points 2] \
+        @FIRST@ [trim::pulse_time 0] @PERIOD@ $trim::slot @PULSES@ [llength $codes] \
+        @STOP@ [expr {[llength $codes] * $trim::slot}]]]
+    run::spice [run::deck ladder $folder $map]
+    lassign [trim::decays [file join $folder ladder.txt] [llength $codes]] rest taus
+    set steps [dict create]
+    foreach code $codes tau $taus {
+        dict set steps $code [expr {$tau / [lindex $taus 0]}]
+    }
+    return [lmap code {0 1 2 3 4 5 6 7} {dict get $steps $code}]
 }
 
 # RATES
@@ -89,6 +109,7 @@ proc bench::main {} {
     set spiking_low [{*}$read spiking_low]
     set membrane [fit::membrane [{*}$read leak_low] [{*}$read leak_high] $spiking_low [{*}$read spiking_high]]
     set adaptation [fit::adaptation [{*}$read spiking_adapt]]
+    set steps [ladder $folder $map $vdd]
 
     # PARAMETER FILE
     set values [dict create \
@@ -100,6 +121,9 @@ proc bench::main {} {
         tau_adapt [dict get $adaptation tau] adapt_gain [dict get $adaptation gain] \
         adapt_pulse [dict get $adaptation strength] adapt_floor [dict get $adaptation floor] \
         out_width [pulse_width $spiking_low] time_step $time_step]
+    foreach step $steps code {0 1 2 3 4 5 6 7} {
+        dict set values tau_step$code $step
+    }
     set parameters [file join $folder model.params]
     run::write_parameters $parameters $values
 
@@ -120,7 +144,8 @@ proc bench::main {} {
         syn_floor_log10 [expr {log10([dict get $synapse floor])}] \
         syn_charge_5k_pc [expr {1e12 * [lindex [dict get $synapse charges] 1]}] \
         itau_na [expr {1e9 * $itau}] \
-        adapt_floor_log10 [expr {log10([dict get $adaptation floor])}]]
+        adapt_floor_log10 [expr {log10([dict get $adaptation floor])}] \
+        tau_step_code0 [lindex $steps 0] tau_step_code7 [lindex $steps 7]]
     set fits [dict create synapse $synapse membrane $membrane adaptation $adaptation]
     foreach {name source key scale} {
         syn_tau_us synapse tau 1e6

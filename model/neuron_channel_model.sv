@@ -6,6 +6,7 @@ module neuron_channel_model (
     input  logic pd,
     input  logic rst_mem,
     input  logic mask,
+    input  logic [2:0] tau_trim,
     output logic spike_out
 );
 
@@ -15,6 +16,7 @@ module neuron_channel_model (
     real syn_pulse;         // aΔt = I_w·Δt/(I_tau·τ), growth of x + ln x in one input pulse
     real syn_floor;         // x with the integrating node at vdda
     real syn_rest;          // A, output current at rest, offset copy included
+    real tau_step [8];      // tau at each trim code over tau at code 4, where tau_syn is fitted
 
     // MEMBRANE PARAMETERS
     real mem_cap;           // F
@@ -43,6 +45,7 @@ module neuron_channel_model (
     real refr_end;          // s
     real out_end;           // s
     real syn_decay;
+    real syn_strength;      // syn_pulse at the present code
     real adapt_decay;
     int  spikes;            // internal spikes, masked ones included
     bit  ready = 1'b0;
@@ -76,8 +79,23 @@ module neuron_channel_model (
         adapt_floor = positive("adapt_floor");
         out_width = positive("out_width");
         time_step = positive("time_step");
-        if (time_step > 0.01 * tau_syn || time_step > 0.05 * refr_time)
+        foreach (tau_step[code])
+            tau_step[code] = positive($sformatf("tau_step%0d", code));
+        if (tau_step[4] != 1.0)
+            $fatal(1, "tau_step4 = %g, but tau_syn is fitted at code 4", tau_step[4]);
+        for (int code = 1; code < 8; code++)
+            if (!(tau_step[code] > tau_step[code - 1]))
+                $fatal(1, "tau_step%0d does not exceed tau_step%0d", code, code - 1);
+        if (time_step > 0.01 * tau_syn * tau_step[0] || time_step > 0.05 * refr_time)
             $fatal(1, "time_step %g s is too coarse for tau_syn and refr_time", time_step);
+    endtask
+
+    // TRIM
+    // The code scales the integrating node's capacitance, so tau grows with its step and the pulse
+    // strength aΔt = κ·I_w·Δt/(C·U_T) falls by the same factor. I_g and the mean response stay.
+    task automatic apply_trim();
+        syn_decay = $exp(-time_step / (tau_syn * tau_step[tau_trim]));
+        syn_strength = syn_pulse / tau_step[tau_trim];
     endtask
 
     // DPI PULSE
@@ -98,7 +116,7 @@ module neuron_channel_model (
     // INITIAL STATE
     initial begin
         load_parameters();
-        syn_decay = $exp(-time_step / tau_syn);
+        apply_trim();
         adapt_decay = $exp(-time_step / tau_adapt);
         x_syn = syn_floor;
         x_adapt = adapt_floor;
@@ -110,11 +128,15 @@ module neuron_channel_model (
         ready = 1'b1;
     end
 
+    always @(tau_trim)
+        if (ready)
+            apply_trim();
+
     // SYNAPSE INPUT
     // The reset cuts the input path, and power-down pins the integrating node.
     always @(posedge spike_in)
         if (ready && !pd && !rst_mem)
-            x_syn = dpi_pulse(x_syn, syn_pulse);
+            x_syn = dpi_pulse(x_syn, syn_strength);
 
     // TIME STEP
     initial begin

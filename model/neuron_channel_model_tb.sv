@@ -16,6 +16,7 @@ module neuron_channel_model_tb;
     logic pd = 1'b0;
     logic spike_in = 1'b0;
     logic rst_mem, mask, spike_out;
+    logic [2:0] tau_trim = 3'd4;              // untrimmed unless +tau_trim gives a code
 
     real rate_hz;                             // input rate outside the step
     real step_rate_hz;                        // input rate from step_up_s to step_down_s
@@ -29,11 +30,18 @@ module neuron_channel_model_tb;
     wake_sequencer sequencer (.clk(clk), .pd(pd), .rst_mem(rst_mem), .mask(mask));
 
     neuron_channel_model dut (
-        .spike_in(spike_in), .pd(pd), .rst_mem(rst_mem), .mask(mask), .spike_out(spike_out)
+        .spike_in(spike_in), .pd(pd), .rst_mem(rst_mem), .mask(mask), .tau_trim(tau_trim),
+        .spike_out(spike_out)
     );
 
     // SETTINGS
     initial begin
+        int code;
+        if ($value$plusargs("tau_trim=%d", code)) begin
+            if (code < 0 || code > 7)
+                $fatal(1, "+tau_trim must be a code from 0 to 7");
+            tau_trim = code[2:0];
+        end
         if (!$value$plusargs("rate_hz=%f", rate_hz) || !(rate_hz > 0.0))
             $fatal(1, "+rate_hz must be a positive rate");
         if (!$value$plusargs("stop_s=%f", stop_s) || !(stop_s > PD_RELEASE * 1.0e-9))

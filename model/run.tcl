@@ -8,6 +8,7 @@ namespace eval run {
         tau_syn syn_gain syn_pulse syn_floor syn_rest
         mem_cap mem_leak mem_gain_v mem_split_v mem_threshold_v refr_time
         tau_adapt adapt_gain adapt_pulse adapt_floor out_width time_step
+        tau_step0 tau_step1 tau_step2 tau_step3 tau_step4 tau_step5 tau_step6 tau_step7
     }
 }
 
@@ -132,7 +133,7 @@ proc run::read_parameters {path} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set found [dict create]
     foreach line $lines {
-        if {![regexp {^\+([a-z_]+)=(\S+)$} [string trim $line] -> name value] || ![regexp $number $value]} {
+        if {![regexp {^\+([a-z_][a-z_0-9]*)=(\S+)$} [string trim $line] -> name value] || ![regexp $number $value]} {
             error "parameter file $path: '$line' is not +name=number"
         }
         if {$name ni $parameters || [dict exists $found $name]} {

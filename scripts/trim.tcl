@@ -76,17 +76,20 @@ proc trim::pulse_time {index} {
     return [expr {$index * $slot + $hold + $wake}]
 }
 
-# PWL points of pd: asserted for hold at the start of every slot, 10 ns edges.
-proc trim::power_down {count high} {
+# PWL points of pd: asserted for hold at the start of every slot, 10 ns edges. Inverted, the
+# points give pd's complement.
+proc trim::power_down {count high {inverted 0}} {
     variable slot
     variable hold
-    set points [list 0 $high]
+    set on [expr {$inverted ? 0 : $high}]
+    set off [expr {$inverted ? $high : 0}]
+    set points [list 0 $on]
     for {set index 0} {$index < $count} {incr index} {
         set start [expr {$index * $slot}]
         if {$index > 0} {
-            lappend points [format %.9g $start] 0 [format %.9g [expr {$start + 10e-9}]] $high
+            lappend points [format %.9g $start] $off [format %.9g [expr {$start + 10e-9}]] $on
         }
-        lappend points [format %.9g [expr {$start + $hold}]] $high [format %.9g [expr {$start + $hold + 10e-9}]] 0
+        lappend points [format %.9g [expr {$start + $hold}]] $on [format %.9g [expr {$start + $hold + 10e-9}]] $off
     }
     return $points
 }

@@ -173,7 +173,8 @@ test parameters-absent {a missing file fails} -body {
 # rest + I_g*tau*strength*rate - I_g.
 set model_values {tau_syn 100e-6 syn_gain 60e-12 syn_pulse 50 syn_floor 1e-8 syn_rest 50e-12
     mem_cap 2.2e-12 mem_leak 60e-12 mem_gain_v 0.25 mem_split_v 0.048 mem_threshold_v 0.28 refr_time 150e-6
-    tau_adapt 1.7e-3 adapt_gain 100e-12 adapt_pulse 4.0 adapt_floor 0.01 out_width 10e-6 time_step 0.1e-6}
+    tau_adapt 1.7e-3 adapt_gain 100e-12 adapt_pulse 4.0 adapt_floor 0.01 out_width 10e-6 time_step 0.1e-6
+    tau_step0 0.75 tau_step1 0.8 tau_step2 0.86 tau_step3 0.93 tau_step4 1.0 tau_step5 1.07 tau_step6 1.14 tau_step7 1.21}
 set model_folder [file join [temporaryDirectory] model]
 file mkdir $model_folder
 run::write_parameters [file join $model_folder model.params] $model_values
@@ -185,6 +186,29 @@ test model-mean-law {the model's mean synaptic current at 5 kHz follows the DPI 
     set law [expr {50e-12 + 60e-12 * 100e-6 * 50 * 5000 - 60e-12}]
     within [dict get $result syn_mean] $law 0.005
 } -result 1
+
+# The code scales tau and the pulse strength together, so the sustained mean does not move.
+test model-mean-codes {the mean synaptic current is the same at codes 0 and 7} -body {
+    set means {}
+    foreach code {0 7} {
+        set result [run::model $model_image $model_args +tau_trim=$code +rate_hz=5000 +stop_s=6.1e-3 +mean_from_s=2.013e-3 +mean_to_s=6.013e-3]
+        lappend means [dict get $result syn_mean]
+    }
+    set law [expr {50e-12 + 60e-12 * 100e-6 * 50 * 5000 - 60e-12}]
+    list [within [lindex $means 0] $law 0.005] [within [lindex $means 1] $law 0.005]
+} -result {1 1}
+
+test model-code-range {a code outside 0 to 7 stops the model} -body {
+    run::model $model_image $model_args +tau_trim=8 +rate_hz=5000 +stop_s=1e-3
+} -returnCodes error -match glob -result {*code from 0 to 7*}
+
+test model-step-four {a ladder whose code 4 is not 1 stops the model} -body {
+    run::model $model_image [lmap arg $model_args {string map {+tau_step4=1 +tau_step4=1.02} $arg}] +rate_hz=5000 +stop_s=1e-3
+} -returnCodes error -match glob -result {*tau_step4 = 1.02*}
+
+test model-step-order {a ladder that does not grow with the code stops the model} -body {
+    run::model $model_image [lmap arg $model_args {string map {+tau_step6=1.14 +tau_step6=1.3} $arg}] +rate_hz=5000 +stop_s=1e-3
+} -returnCodes error -match glob -result {*tau_step7 does not exceed tau_step6*}
 
 test model-release {the model's mask falls with the sequencer, 16 cycles after the synchronised release} -body {
     set result [run::model $model_image $model_args +rate_hz=5000 +stop_s=1e-3]
