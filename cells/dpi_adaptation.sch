@@ -9,6 +9,7 @@ C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -600 -330 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -600 -300 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -600 -270 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -600 -60 0 0 {name=p11 lab=vbn_s}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=spike}
 C {ipin.sym} -600 -210 0 0 {name=p6 lab=vb_adw}
 C {ipin.sym} -600 -180 0 0 {name=p7 lab=pd_a}
@@ -26,12 +27,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=Crefr W=7.5 L=7.5 MF=1 model=
 C {lab_pin.sym} 0 -180 0 0 {name=l1005 lab=refr}
 C {lab_pin.sym} 0 -120 0 0 {name=l1006 lab=vssa}
 T {about 115 fF; the ramp from 1.2 V at 0.85 nA holds the membrane about 130 us} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=Mrd L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=Mrd L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l1007 lab=refr}
-C {lab_pin.sym} 480 -300 0 0 {name=l1008 lab=vbn}
+C {lab_pin.sym} 480 -300 0 0 {name=l1008 lab=vbn_s}
 C {lab_pin.sym} 520 -270 0 0 {name=l1009 lab=vssa}
 C {lab_pin.sym} 520 -300 0 0 {name=l1010 lab=vssa}
-T {0.85 nA discharge (I_ref/3.5 at tt) sets t_refr; 16 um2 for matching} 560 -320 0 0 0.2 0.2 {}
+T {0.85 nA discharge at tt sets t_refr; on the spike generator's vbn_s, whose diode has the same width, because refr swings rail to rail} 560 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=Mrpd L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 0 {name=l1011 lab=refr}
 C {lab_pin.sym} 480 -150 0 0 {name=l1012 lab=pd_a}

@@ -17,7 +17,7 @@ Xsynapse vdda vssa spike_in vb_w vb_g vbp pd_b rst_b isyn itau_mon trim0_b trim1
 Xmembrane vdda vssa vbp vbn isyn vmem rst_a pd_a bias_ok_n refr dpi_membrane
 
 * SPIKE, REFRACTORY AND ADAPTATION
-Xspike vdda vssa vbp vbn vmem vb_th mask_b bias_ok mask_a bias_ok_n pd_a pd_b rst_a fire_n spike spike_out spike_generator
-Xadaptation vdda vssa vbp vbn spike vb_adw pd_a pd_b isyn refr dpi_adaptation
+Xspike vdda vssa vbp vbn vmem vb_th mask_b bias_ok mask_a bias_ok_n pd_a pd_b rst_a fire_n spike spike_out vbn_s spike_generator
+Xadaptation vdda vssa vbp vbn vbn_s spike vb_adw pd_a pd_b isyn refr dpi_adaptation
 
 .ends neuron_channel
