@@ -669,3 +669,118 @@ cases::text trim_header_two_temps.spice "$header.temp 70\n"
 cases::record trim_mean_code0.txt {time i(vprobe)} {{0 1.0e-9} {1.4e-3 1.5e-9} {3.4e-3 1.5e-9}}
 cases::record trim_mean_code4.txt {time i(vprobe)} {{0 1.0e-9} {1.4e-3 1.6e-9} {3.4e-3 1.6e-9}}
 cases::record trim_mean_code7.txt {time i(vprobe)} {{0 1.0e-9} {1.4e-3 1.68e-9} {3.4e-3 1.68e-9}}
+
+# OUTPUT STAGE
+# A channel record at vdd = 1.8 V with the mask falling at 100 us. Options:
+#   pulses    output pulses as {start width}, width at half height
+#   rise fall linear ramps of spike_out over the whole swing
+#   internal  starts of the internal spike, each high for 15 us with 100 ns ramps
+#   bounce    a 100 mV bump just under half height on the fall of each internal spike
+#   lines     per column {base {time step ...}}, a step held until the next one
+#   receiver  {low_a high_a rise_c fall_c}, static current in each state and charge per edge
+# Samples are 2 us apart, 1 ns apart around every edge.
+proc cases::output_record {name args} {
+    set options [dict merge {pulses {} rise 25e-9 fall 25e-9 internal {} bounce 0 end 1.3e-3 columns {}
+        lines {} receiver {1e-9 3e-9 0.1e-12 0.05e-12}} $args]
+    dict with options {}
+    set swing 1.8
+    set mask 100e-6
+
+    set edges {}
+    foreach pulse $pulses {
+        lassign $pulse start width
+        lappend edges [expr {$start + 0.5 * $rise}] [expr {$start + 0.5 * $rise + $width}]
+    }
+    foreach start $internal {
+        lappend edges [expr {$start + 50e-9}] [expr {$start + 15e-6}]
+    }
+    set times {}
+    for {set step 0} {$step * 2e-6 <= $end} {incr step} {
+        lappend times [expr {$step * 2e-6}]
+    }
+    foreach edge [concat $edges $mask] {
+        for {set step -200} {$step <= 200} {incr step} {
+            if {$edge + $step * 1e-9 <= $end} {
+                lappend times [expr {$edge + $step * 1e-9}]
+            }
+        }
+    }
+    set times [lsort -real -unique $times]
+
+    set names {time v(mask) v(spike_out) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)}
+    if {[llength $columns]} {
+        set names $columns
+    }
+    set rows {}
+    lassign $receiver low_current high_current rise_charge fall_charge
+    foreach time $times {
+        set row(time) $time
+        set row(v(mask)) [expr {$time < $mask ? $swing : 0.0}]
+
+        set level 0.0
+        set spikes 0.0
+        foreach pulse $pulses {
+            lassign $pulse start width
+            set up [expr {min(max(($time - $start) / $rise, 0.0), 1.0)}]
+            set fall_start [expr {$start + 0.5 * $rise + $width - 0.5 * $fall}]
+            set down [expr {min(max(($time - $fall_start) / $fall, 0.0), 1.0)}]
+            set level [expr {$level + $swing * ($up - $down)}]
+            foreach {center charge} [list [expr {$start + 0.5 * $rise}] $rise_charge \
+                [expr {$start + 0.5 * $rise + $width}] $fall_charge] {
+                set offset [expr {abs($time - $center)}]
+                if {$offset < 5e-9} {
+                    set spikes [expr {$spikes + $charge / 5e-9 * (1.0 - $offset / 5e-9)}]
+                }
+            }
+        }
+        set row(v(spike_out)) $level
+        set row(i(vprobe_receiver)) [expr {$low_current + ($high_current - $low_current) * $level / $swing + $spikes}]
+
+        set inner 0.0
+        foreach start $internal {
+            set up [expr {min(max(($time - $start) / 100e-9, 0.0), 1.0)}]
+            set down [expr {min(max(($time - $start - 15e-6 + 50e-9) / 100e-9, 0.0), 1.0)}]
+            set inner [expr {$inner + $swing * ($up - $down)}]
+            if {$bounce && abs($time - $start - 15e-6 - 3e-9) < 1.5e-9} {
+                set inner [expr {$inner + 0.1}]
+            }
+        }
+        set row(v(xchannel.spike)) $inner
+
+        foreach column {v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)} {
+            set value 0.4
+            if {[dict exists $lines $column]} {
+                lassign [dict get $lines $column] value steps
+                foreach {from step} $steps {
+                    if {$time >= $from} {
+                        set value $step
+                    }
+                }
+            }
+            set row($column) $value
+        }
+        set fields {}
+        foreach column $names {
+            lappend fields $row($column)
+        }
+        lappend rows $fields
+    }
+    thinned $name $names $rows
+}
+
+cases::output_record output_quiet.txt
+cases::output_record output_swing.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbp) {0.99 {50e-6 0.995 90e-6 0.99 400e-6 0.9904 402e-6 0.99}} v(xchannel.vbn) {0.36 {500e-6 0.3593 504e-6 0.36}}}
+cases::output_record output_swing_vbp.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbp) {0.99 {400e-6 0.9912 402e-6 0.99}} v(xchannel.vbn) {0.36 {500e-6 0.3603 504e-6 0.36}}}
+cases::output_record output_edges.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} rise 25e-9 fall 62.5e-9
+cases::output_record output_late.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6} rise 25e-9
+cases::output_record output_widths.txt pulses {{300e-6 10e-6} {700e-6 14e-6}} internal {299.7e-6 699.7e-6}
+cases::output_record output_stuck.txt pulses {{300e-6 12e-6} {1.05e-3 0.5e-3}} internal {299.7e-6 1.0497e-3}
+cases::output_record output_energy.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} receiver {1e-9 3e-9 0.1e-12 0.05e-12}
+cases::output_record output_narrow.txt pulses {{300e-6 1.5e-6}} internal {299.7e-6}
+cases::output_record output_delay.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.6625e-6 699.6625e-6}
+cases::output_record output_missing.txt pulses {{300e-6 12e-6}} internal {299.7e-6 699.7e-6}
+cases::output_record output_bounce.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} bounce 1
+cases::output_record output_settle.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_s) {0.42026 {101e-6 0.42}} v(xchannel.xspike.vbp_s) {0.99 {}}}
+cases::output_record output_settle_p.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_s) {0.42026 {101e-6 0.42 400e-6 0.45 420e-6 0.42}} v(xchannel.xspike.vbp_s) {0.98948 {101e-6 0.99}}}
+cases::output_record output_bare.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} columns {time v(mask) v(spike_out) v(xchannel.spike) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)}
+cases::text output_garbled.txt "time v(mask) v(spike_out)\n0 1.8 0\n1e-6 1.8 x\n2e-6 0 0\n"
