@@ -15,8 +15,8 @@ Xref vdda 0 0 vdda vbp vbn bias_ok bias_ok_n beta_reference
 
 * SYNAPSE WITHOUT INPUT AND RESTING MEMBRANE
 Vspike spike_in 0 0
-* Trim code 4: S2 in, S0 and S1 out. isyn_mon is left open.
-Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon vdda vdda 0 isyn_mon dpi_synapse
+* Trim code 4: S2 and its coupling in, S0 and S1 out. isyn_mon is left open.
+Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon vdda vdda 0 isyn_mon 0 0 vdda dpi_synapse
 Vprobe isyn mem_in 0
 Vprobe_itau itau_mon 0 0
 Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane

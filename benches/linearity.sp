@@ -18,8 +18,8 @@ Vspike drive 0 PULSE(0 1.8 400u 10n 10n 1u {period})
 Rspike drive spike_in 10k
 
 * SYNAPSE AND RESTING MEMBRANE
-* Trim code 4: S2 in, S0 and S1 out. isyn_mon is left open.
-Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon vdda vdda 0 isyn_mon dpi_synapse
+* Trim code 4: S2 and its coupling in, S0 and S1 out. isyn_mon is left open.
+Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon vdda vdda 0 isyn_mon 0 0 vdda dpi_synapse
 Vprobe isyn mem_in 0
 Vprobe_itau itau_mon 0 0
 Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane

@@ -13,17 +13,21 @@ Xref vdda 0 0 vdda vbp vbn bias_ok bias_ok_n beta_reference
 .include bias.inc
 
 * TRIM
-* The segment switches' gates at vdda level, low for a segment that is in.
-Vtrim0 trim0_b 0 {vdd * (1 - (trim_code - 2 * floor(trim_code / 2)))}
-Vtrim1 trim1_b 0 {vdd * (1 - (floor(trim_code / 2) - 2 * floor(trim_code / 4)))}
-Vtrim2 trim2_b 0 {vdd * (1 - floor(trim_code / 4))}
+* Both outputs of each shifter at vdda level. trimK_b is low and trimK_a high for a segment that is in.
+Vtrim0 trim0_a 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+Vtrim1 trim1_a 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Vtrim2 trim2_a 0 {vdd * floor(trim_code / 4)}
+Vtrim0_b trim0_b 0 {vdd * (1 - (trim_code - 2 * floor(trim_code / 2)))}
+Vtrim1_b trim1_b 0 {vdd * (1 - (floor(trim_code / 2) - 2 * floor(trim_code / 4)))}
+Vtrim2_b trim2_b 0 {vdd * (1 - floor(trim_code / 4))}
 
 * INPUT
 Vspike drive 0 PULSE(0 1.8 400u 10n 10n 1u 200u)
 Rspike drive spike_in 10k
 
 * SYNAPSE AND RESTING MEMBRANE
-Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon trim0_b trim1_b trim2_b isyn_mon dpi_synapse
+Xsyn vdda 0 spike_in vb_w vb_g vbp vdda vdda isyn itau_mon trim0_b trim1_b trim2_b isyn_mon
++ trim0_a trim1_a trim2_a dpi_synapse
 Vprobe isyn mem_in 0
 Vprobe_itau itau_mon 0 0
 Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane

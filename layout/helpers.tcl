@@ -71,10 +71,15 @@ proc place_upright {name device x y w l} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${device} $name w $w l $l nf 1 guard 0
     rotate 90
-    set cx [expr {$x + $w / 2.0 + 0.44}]
-    set cy [expr {$y + $l / 2.0 + 0.29}]
+    if {[string match pfet* $device]} {
+        lassign {0.47 0.5 0.32} margin_l margin_w gate_offset
+    } else {
+        lassign {0.29 0.44 0.275} margin_l margin_w gate_offset
+    }
+    set cx [expr {$x + $w / 2.0 + $margin_w}]
+    set cy [expr {$y + $l / 2.0 + $margin_l}]
     set strip [expr {$l / 2.0 + 0.145}]
-    set gate [expr {$w / 2.0 + 0.275}]
+    set gate [expr {$w / 2.0 + $gate_offset}]
     return [dict create cx $cx cy $cy w $w l $l \
         source [expr {$cy - $strip}] drain [expr {$cy + $strip}] \
         gate_left [expr {$cx - $gate}] gate_right [expr {$cx + $gate}]]

@@ -46,10 +46,12 @@ proc bench::pulse_width {waves} {
 # tau at every code over tau at code 4, from one pulse for each code in the trim search's slots.
 proc bench::ladder {folder map vdd} {
     set codes {4 0 1 2 3 5 6 7}
-    set points [trim::register $codes $vdd 1]
+    set points [trim::register $codes $vdd]
+    set complements [trim::register $codes $vdd 1]
     set map [concat $map [list @PD@ [trim::power_down [llength $codes] $vdd] \
         @PDB@ [trim::power_down [llength $codes] $vdd 1] \
         @TRIM0@ [dict get $points 0] @TRIM1@ [dict get $points 1] @TRIM2@ [dict get $points 2] \
+        @TRIM0B@ [dict get $complements 0] @TRIM1B@ [dict get $complements 1] @TRIM2B@ [dict get $complements 2] \
         @FIRST@ [trim::pulse_time 0] @PERIOD@ $trim::slot @PULSES@ [llength $codes] \
         @STOP@ [expr {[llength $codes] * $trim::slot}]]]
     run::spice [run::deck ladder $folder $map]

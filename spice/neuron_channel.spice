@@ -13,7 +13,8 @@ Xshift_trim2 vccd vssd vdda vssa tau_trim2 trim2_a trim2_b level_shifter
 Xreference vdda vssa pd_a pd_b vbp vbn bias_ok bias_ok_n beta_reference
 
 * SYNAPSE AND MEMBRANE
-Xsynapse vdda vssa spike_in vb_w vb_g vbp pd_b rst_b isyn itau_mon trim0_b trim1_b trim2_b isyn_mon dpi_synapse
+Xsynapse vdda vssa spike_in vb_w vb_g vbp pd_b rst_b isyn itau_mon trim0_b trim1_b trim2_b isyn_mon
++ trim0_a trim1_a trim2_a dpi_synapse
 Xmembrane vdda vssa vbp vbn isyn vmem rst_a pd_a bias_ok_n refr dpi_membrane
 
 * SPIKE, REFRACTORY AND ADAPTATION

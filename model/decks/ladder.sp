@@ -14,11 +14,17 @@ Rpd pd_source pd_a 1k
 Vpd_b pd_b_source 0 PWL(@PDB@)
 Rpd_b pd_b_source pd_b 1k
 Vtrim0 trim0_source 0 PWL(@TRIM0@)
-Rtrim0 trim0_source trim0_b 1k
+Rtrim0 trim0_source trim0_a 1k
 Vtrim1 trim1_source 0 PWL(@TRIM1@)
-Rtrim1 trim1_source trim1_b 1k
+Rtrim1 trim1_source trim1_a 1k
 Vtrim2 trim2_source 0 PWL(@TRIM2@)
-Rtrim2 trim2_source trim2_b 1k
+Rtrim2 trim2_source trim2_a 1k
+Vtrim0_b trim0_b_source 0 PWL(@TRIM0B@)
+Rtrim0_b trim0_b_source trim0_b 1k
+Vtrim1_b trim1_b_source 0 PWL(@TRIM1B@)
+Rtrim1_b trim1_b_source trim1_b 1k
+Vtrim2_b trim2_b_source 0 PWL(@TRIM2B@)
+Rtrim2_b trim2_b_source trim2_b 1k
 
 * REFERENCE
 Xref vdda 0 pd_a pd_b vbp vbn bias_ok bias_ok_n beta_reference
@@ -28,7 +34,8 @@ Vspike drive 0 PULSE(0 1.8 @FIRST@ 10n 10n 1u @PERIOD@ @PULSES@)
 Rspike drive spike_in 10k
 
 * SYNAPSE, MONITOR AMMETER AND RESTING MEMBRANE
-Xsyn vdda 0 spike_in vb_w vb_g vbp pd_b vdda isyn itau_mon trim0_b trim1_b trim2_b isyn_mon dpi_synapse
+Xsyn vdda 0 spike_in vb_w vb_g vbp pd_b vdda isyn itau_mon trim0_b trim1_b trim2_b isyn_mon
++ trim0_a trim1_a trim2_a dpi_synapse
 Vprobe isyn mem_in 0
 Vprobe_itau itau_mon 0 0
 Vmeter isyn_mon 0 0
