@@ -21,9 +21,10 @@ Xdrive isyn vb_drive vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1
 
 * CHANNEL CORE
 * Control inputs sit at their inactive levels: pd, rst and mask low, their complements at vdda.
-Xmem vdda 0 vbp vbn isyn vmem 0 0 bias_ok_n refr dpi_membrane
-Xspike vdda 0 vbp vbn vmem vb_th vdda bias_ok 0 bias_ok_n 0 vdda 0 fire_n spike spike_out vbn_s spike_generator
-Xadapt vdda 0 vbp vbn vbn_s spike vb_adw 0 vdda isyn refr dpi_adaptation
+* The membrane's leak runs from vbn_m, as in the channel.
+Xmem vdda 0 vbp vbn_m isyn vmem 0 0 bias_ok_n refr dpi_membrane
+Xspike vdda 0 vbp vbn vmem vb_th vdda bias_ok 0 bias_ok_n 0 vdda 0 fire_n spike spike_out vbn_s vbn_m spike_generator
+Xadapt vdda 0 vbn vbn_m vbn_s spike vb_adw 0 vdda isyn refr dpi_adaptation
 Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
 
 * The operating point of the spike loop is a mid-rail state that leaves refr half on. Start

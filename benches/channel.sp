@@ -12,7 +12,7 @@ Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u {period})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(mask) v(spike_out) i(vprobe_vdda) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)
+save v(mask) v(spike_out) i(vprobe_vdda) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s) v(xchannel.vbn_m) v(xchannel.xadaptation.vbp_a)
 run
-wrdata channel.txt v(mask) v(spike_out) i(vprobe_vdda) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)
+wrdata channel.txt v(mask) v(spike_out) i(vprobe_vdda) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s) v(xchannel.vbn_m) v(xchannel.xadaptation.vbp_a)
 .endc

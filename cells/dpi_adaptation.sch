@@ -7,8 +7,8 @@ E {}
 T {PORTS} -600 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -600 -330 0 0 {name=p2 lab=vssa}
-C {ipin.sym} -600 -300 0 0 {name=p3 lab=vbp}
-C {ipin.sym} -600 -270 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -600 -300 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -600 -270 0 0 {name=p4 lab=vbn_m}
 C {ipin.sym} -600 -60 0 0 {name=p11 lab=vbn_s}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=spike}
 C {ipin.sym} -600 -210 0 0 {name=p6 lab=vb_adw}
@@ -83,18 +83,12 @@ C {lab_pin.sym} -20 250 0 0 {name=l1040 lab=vgain}
 C {lab_pin.sym} 20 280 0 0 {name=l1041 lab=vssa}
 C {lab_pin.sym} 20 250 0 0 {name=l1042 lab=tail}
 T {gain side} 60 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=Mgb1 L=17 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=Mgb L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 0 {name=l1043 lab=vdda}
-C {lab_pin.sym} 480 100 0 0 {name=l1044 lab=vbp}
-C {lab_pin.sym} 520 130 0 0 {name=l1045 lab=gain_mid}
+C {lab_pin.sym} 480 100 0 0 {name=l1044 lab=vbp_a}
+C {lab_pin.sym} 520 130 0 0 {name=l1045 lab=vgain}
 C {lab_pin.sym} 520 100 0 0 {name=l1046 lab=vdda}
-T {two in series give about 280 pA (I_ref/11 at tt) for the gain diode} 560 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 250 0 0 {name=Mgb2 L=17 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 220 0 0 {name=l1047 lab=gain_mid}
-C {lab_pin.sym} 480 250 0 0 {name=l1048 lab=vbp}
-C {lab_pin.sym} 520 280 0 0 {name=l1049 lab=vgain}
-C {lab_pin.sym} 520 250 0 0 {name=l1050 lab=vdda}
-T {kit bins stop at L = 20 um} 560 230 0 0 0.2 0.2 {}
+T {I_gain for the gain diode, a 1:1 copy of Mgl} 560 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mgd L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l1051 lab=vgain}
 C {lab_pin.sym} 480 400 0 0 {name=l1052 lab=vgain}
@@ -104,23 +98,23 @@ T {gain diode, 8 times the output device, so the output knee is I_gain/8 and the
 T {LEAK, CAPACITOR AND OUTPUT} 1000 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=Mal1 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l1055 lab=vadapt}
-C {lab_pin.sym} 980 100 0 0 {name=l1056 lab=vbn}
+C {lab_pin.sym} 980 100 0 0 {name=l1056 lab=vbn_m}
 C {lab_pin.sym} 1020 130 0 0 {name=l1057 lab=leak_1}
 C {lab_pin.sym} 1020 100 0 0 {name=l1058 lab=vssa}
-T {four in series give about 30 pA (I_ref/97 at tt); tau of I_adapt 1.4 to 2 ms over the corners} 1060 80 0 0 0.2 0.2 {}
+T {four in series give about 30 pA (I_ref/97 at tt); tau of I_adapt 1.4 to 2 ms over the corners. On vbn_m, because the stack gives up its channel charge when vadapt first leaves zero} 1060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=Mal2 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l1059 lab=leak_1}
-C {lab_pin.sym} 980 250 0 0 {name=l1060 lab=vbn}
+C {lab_pin.sym} 980 250 0 0 {name=l1060 lab=vbn_m}
 C {lab_pin.sym} 1020 280 0 0 {name=l1061 lab=leak_2}
 C {lab_pin.sym} 1020 250 0 0 {name=l1062 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=Mal3 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l1063 lab=leak_2}
-C {lab_pin.sym} 980 400 0 0 {name=l1064 lab=vbn}
+C {lab_pin.sym} 980 400 0 0 {name=l1064 lab=vbn_m}
 C {lab_pin.sym} 1020 430 0 0 {name=l1065 lab=leak_3}
 C {lab_pin.sym} 1020 400 0 0 {name=l1066 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=Mal4 L=19.3 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 0 {name=l1083 lab=leak_3}
-C {lab_pin.sym} 980 550 0 0 {name=l1084 lab=vbn}
+C {lab_pin.sym} 980 550 0 0 {name=l1084 lab=vbn_m}
 C {lab_pin.sym} 1020 580 0 0 {name=l1085 lab=vssa}
 C {lab_pin.sym} 1020 550 0 0 {name=l1086 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 250 0 0 {name=Cadapt W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -139,6 +133,29 @@ C {lab_pin.sym} 1980 250 0 0 {name=l1074 lab=vadapt}
 C {lab_pin.sym} 2020 280 0 0 {name=l1075 lab=vssa}
 C {lab_pin.sym} 2020 250 0 0 {name=l1076 lab=vssa}
 T {subtracts I_adapt from the membrane's input current} 2060 230 0 0 0.2 0.2 {}
+T {GAIN LINE} 2500 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=Mgc L=12 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -330 0 0 {name=l1087 lab=vbp_a}
+C {lab_pin.sym} 2480 -300 0 0 {name=l1088 lab=vbn}
+C {lab_pin.sym} 2520 -270 0 0 {name=l1089 lab=vssa}
+C {lab_pin.sym} 2520 -300 0 0 {name=l1090 lab=vssa}
+T {sets I_gain, about 280 pA at tt (I_ref/11, from simulation). vgain jumps at every spike, so the gain mirror has its own line and nothing on vbp or vbn has its drain there} 2560 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -150 0 0 {name=Mgl L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -180 0 0 {name=l1091 lab=vdda}
+C {lab_pin.sym} 2480 -150 0 0 {name=l1092 lab=vbp_a}
+C {lab_pin.sym} 2520 -120 0 0 {name=l1093 lab=vbp_a}
+C {lab_pin.sym} 2520 -150 0 0 {name=l1094 lab=vdda}
+T {diode of vbp_a; short, so the line falls from vdda and settles before the mask falls} 2560 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=Cghold W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 0 {name=l1095 lab=vbp_a}
+C {lab_pin.sym} 2500 30 0 0 {name=l1096 lab=vdda}
+T {about 20 fF to vdda} 2560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 150 0 0 {name=Mgpin L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 120 0 0 {name=l1097 lab=vdda}
+C {lab_pin.sym} 2480 150 0 0 {name=l1098 lab=pd_b}
+C {lab_pin.sym} 2520 180 0 0 {name=l1099 lab=vbp_a}
+C {lab_pin.sym} 2520 150 0 0 {name=l1100 lab=vdda}
+T {pins vbp_a to vdda in power-down} 2560 130 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 550 0 0 0.3 0.3 {}
 C {capa.sym} 0 650 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 0 620 0 0 {name=l1077 lab=refr}
@@ -150,3 +167,6 @@ C {lab_pin.sym} 150 680 0 0 {name=l1080 lab=vssa}
 C {capa.sym} 300 650 0 0 {name=Cw3 value=3f m=1}
 C {lab_pin.sym} 300 620 0 0 {name=l1081 lab=tail}
 C {lab_pin.sym} 300 680 0 0 {name=l1082 lab=vssa}
+C {capa.sym} 450 650 0 0 {name=Cw4 value=3f m=1}
+C {lab_pin.sym} 450 620 0 0 {name=l1101 lab=vbp_a}
+C {lab_pin.sym} 450 680 0 0 {name=l1102 lab=vssa}

@@ -22,6 +22,7 @@ C {opin.sym} -600 30 0 0 {name=p14 lab=fire_n}
 C {opin.sym} -600 60 0 0 {name=p15 lab=spike}
 C {opin.sym} -600 90 0 0 {name=p16 lab=spike_out}
 C {opin.sym} -600 120 0 0 {name=p17 lab=vbn_s}
+C {opin.sym} -600 150 0 0 {name=p18 lab=vbn_m}
 T {COMPARATOR} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mcmp L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1001 lab=fire_n}
@@ -130,6 +131,39 @@ C {lab_pin.sym} 480 1150 0 0 {name=l1066 lab=pd_b}
 C {lab_pin.sym} 520 1180 0 0 {name=l1067 lab=vbp_s}
 C {lab_pin.sym} 520 1150 0 0 {name=l1068 lab=vdda}
 T {pins vbp_s to vdda in power-down; L = 2 keeps its off leakage in the pA range} 560 1130 0 0 0.2 0.2 {}
+T {MEMBRANE LINE} 2000 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mmcopy1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 0 {name=l1167 lab=vdda}
+C {lab_pin.sym} 1980 700 0 0 {name=l1168 lab=vbp}
+C {lab_pin.sym} 2020 730 0 0 {name=l1169 lab=vbn_m}
+C {lab_pin.sym} 2020 700 0 0 {name=l1170 lab=vdda}
+T {two 0.39 nA copies of vbp at tt, as Mncopy. Twice vbn_s's current, because the leak gates hold about 0.4 pF and the line must recover from each reset's dip within the refractory time} 2060 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mmdiode1 L=7.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 820 0 0 {name=l1171 lab=vbn_m}
+C {lab_pin.sym} 1980 850 0 0 {name=l1172 lab=vbn_m}
+C {lab_pin.sym} 2020 880 0 0 {name=l1173 lab=vssa}
+C {lab_pin.sym} 2020 850 0 0 {name=l1174 lab=vssa}
+T {length set in simulation, so that the leaks on vbn_m carry what they carried on vbn: within 2% at tt, 3% less at ss_cold, 10% more at ff_hot} 2060 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=Cmhold W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 0 {name=l1175 lab=vbn_m}
+C {lab_pin.sym} 2000 1030 0 0 {name=l1176 lab=vssa}
+T {about 20 fF; small, because more C slows the recovery from each reset's dip} 2060 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1150 0 0 {name=Mmpin L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1120 0 0 {name=l1177 lab=vbn_m}
+C {lab_pin.sym} 1980 1150 0 0 {name=l1178 lab=pd_a}
+C {lab_pin.sym} 2020 1180 0 0 {name=l1179 lab=vssa}
+C {lab_pin.sym} 2020 1150 0 0 {name=l1180 lab=vssa}
+T {pins vbn_m in power-down} 2060 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 700 0 0 {name=Mmcopy2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 670 0 0 {name=l1183 lab=vdda}
+C {lab_pin.sym} 2680 700 0 0 {name=l1184 lab=vbp}
+C {lab_pin.sym} 2720 730 0 0 {name=l1185 lab=vbn_m}
+C {lab_pin.sym} 2720 700 0 0 {name=l1186 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 850 0 0 {name=Mmdiode2 L=7.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 820 0 0 {name=l1187 lab=vbn_m}
+C {lab_pin.sym} 2680 850 0 0 {name=l1188 lab=vbn_m}
+C {lab_pin.sym} 2720 880 0 0 {name=l1189 lab=vssa}
+C {lab_pin.sym} 2720 850 0 0 {name=l1190 lab=vssa}
 T {READY BUFFERS} 1000 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=Mrdyn L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l1069 lab=ready}
@@ -277,3 +311,7 @@ C {lab_pin.sym} 2200 530 0 0 {name=l1164 lab=vssa}
 C {capa.sym} 2350 500 0 0 {name=Cw10 value=2f m=1}
 C {lab_pin.sym} 2350 470 0 0 {name=l1165 lab=ready_n}
 C {lab_pin.sym} 2350 530 0 0 {name=l1166 lab=vssa}
+C {capa.sym} 2500 500 0 0 {name=Cw11 value=10f m=1}
+C {lab_pin.sym} 2500 470 0 0 {name=l1181 lab=vbn_m}
+C {lab_pin.sym} 2500 530 0 0 {name=l1182 lab=vssa}
+T {vbn_m runs to the membrane and the adaptation} 2560 480 0 0 0.2 0.2 {}

@@ -262,6 +262,64 @@ proc output::settle_share {times values release window temp} {
     return [expr {exp($offset / $thermal) - 1.0}]
 }
 
+# LINE RECOVERY
+# vbn_m dips at each reset of the membrane and bumps up when the membrane is let go after the
+# refractory time, as the leak's channel charge comes back. For each internal spike in the window,
+# the time from the spike until the line first climbs from its lowest point back into 1% of the
+# current it sets (slope factor 1, as above) around its median over the window, the crossing
+# interpolated. A line still below the band at the next spike counts the whole interval.
+proc output::recovery {times values events release window temp} {
+    variable boltzmann_ev
+    set end [expr {$release + $window}]
+    set final [median $times $values $release $end]
+    set floor [expr {$final - $boltzmann_ev * ($temp + 273.15) * log(1.01)}]
+    set spikes {}
+    foreach event $events {
+        if {$event >= $release && $event < $end} {
+            lappend spikes $event
+        }
+    }
+    if {[llength $spikes] == 0} {
+        error "no internal spike in the window, so no line recovery can be measured"
+    }
+
+    set longest 0.0
+    foreach spike $spikes next [concat [lrange $spikes 1 end] $end] {
+        set lowest ""
+        for {set index 0} {$index < [llength $times]} {incr index} {
+            set time [lindex $times $index]
+            if {$time < $spike} {
+                continue
+            }
+            if {$time >= $next} {
+                break
+            }
+            if {$lowest eq "" || [lindex $values $index] < [lindex $values $lowest]} {
+                set lowest $index
+            }
+        }
+        if {$lowest eq "" || [lindex $values $lowest] >= $floor} {
+            continue
+        }
+        set back $next
+        for {set index [expr {$lowest + 1}]} {$index < [llength $times]} {incr index} {
+            set time [lindex $times $index]
+            if {$time >= $next} {
+                break
+            }
+            set value [lindex $values $index]
+            if {$value >= $floor} {
+                set previous_time [lindex $times [expr {$index - 1}]]
+                set previous [lindex $values [expr {$index - 1}]]
+                set back [expr {$previous_time + ($floor - $previous) / ($value - $previous) * ($time - $previous_time)}]
+                break
+            }
+        }
+        set longest [expr {max($longest, $back - $spike)}]
+    }
+    return $longest
+}
+
 # CHANNEL BENCH
 proc output::figures {path vdd vdd_dig temp window} {
     set waves [waveform::read $path]
@@ -271,7 +329,8 @@ proc output::figures {path vdd vdd_dig temp window} {
     set end [expr {$release + $window}]
 
     set figures [dict create]
-    foreach {name column} {vbp v(xchannel.vbp) vbn v(xchannel.vbn) vbn_s v(xchannel.vbn_s) vbp_s v(xchannel.xspike.vbp_s)} {
+    foreach {name column} {vbp v(xchannel.vbp) vbn v(xchannel.vbn) vbn_s v(xchannel.vbn_s) vbp_s v(xchannel.xspike.vbp_s)
+        vbn_m v(xchannel.vbn_m) vbp_a v(xchannel.xadaptation.vbp_a)} {
         dict set figures ${name}_swing_mv [expr {1e3 * [swing $times [waveform::column $waves $column] $release $end]}]
     }
     dict set figures line_swing_mv [expr {max([dict get $figures vbp_swing_mv], [dict get $figures vbn_swing_mv])}]
@@ -289,10 +348,12 @@ proc output::figures {path vdd vdd_dig temp window} {
     }
 
     set shares {}
-    foreach column {v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)} {
+    foreach column {v(xchannel.vbn_s) v(xchannel.xspike.vbp_s) v(xchannel.vbn_m) v(xchannel.xadaptation.vbp_a)} {
         lappend shares [settle_share $times [waveform::column $waves $column] $release $window $temp]
     }
     dict set figures local_settle_pct [expr {100 * [tcl::mathfunc::max {*}$shares]}]
+    dict set figures vbn_m_recovery_us [expr {1e6 * [recovery $times [waveform::column $waves v(xchannel.vbn_m)] \
+        $internal $release $window $temp]}]
     return $figures
 }
 

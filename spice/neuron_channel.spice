@@ -14,10 +14,13 @@ Xreference vdda vssa pd_a pd_b vbp vbn bias_ok bias_ok_n beta_reference
 
 * SYNAPSE AND MEMBRANE
 Xsynapse vdda vssa spike_in vb_w vb_g vbp pd_b rst_b isyn itau_mon trim0_b trim1_b trim2_b isyn_mon dpi_synapse
-Xmembrane vdda vssa vbp vbn isyn vmem rst_a pd_a bias_ok_n refr dpi_membrane
+* The membrane's vbn pin takes the spike generator's vbn_m, so the kick of its leak at every
+* reset of vmem stays off the reference.
+Xmembrane vdda vssa vbp vbn_m isyn vmem rst_a pd_a bias_ok_n refr dpi_membrane
 
 * SPIKE, REFRACTORY AND ADAPTATION
-Xspike vdda vssa vbp vbn vmem vb_th mask_b bias_ok mask_a bias_ok_n pd_a pd_b rst_a fire_n spike spike_out vbn_s spike_generator
-Xadaptation vdda vssa vbp vbn vbn_s spike vb_adw pd_a pd_b isyn refr dpi_adaptation
+Xspike vdda vssa vbp vbn vmem vb_th mask_b bias_ok mask_a bias_ok_n pd_a pd_b rst_a fire_n spike spike_out vbn_s vbn_m
++ spike_generator
+Xadaptation vdda vssa vbn vbn_m vbn_s spike vb_adw pd_a pd_b isyn refr dpi_adaptation
 
 .ends neuron_channel

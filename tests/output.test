@@ -115,11 +115,51 @@ test output-settle-worst {the farther line is taken when it is vbp_s, and a shor
     figure [output::figures $path 1.8 1.8 0 1e-3] local_settle_pct %.3f
 } -result 2.234
 
+test output-settle-membrane-line {vbn_m is taken when it is the farthest line} -body {
+    set path [case_file output_settle_m.txt]
+    figure [output::figures $path 1.8 1.8 27 1e-3] local_settle_pct %.3f
+} -result 2.031
+
+test output-settle-gain-line {vbp_a is taken when it is farther than vbn_m} -body {
+    set path [case_file output_settle_a.txt]
+    figure [output::figures $path 1.8 1.8 27 1e-3] local_settle_pct %.3f
+} -result 2.545
+
+# LINE RECOVERY
+test output-recovery-worst-last {the slower return of vbn_m is taken when it follows the second spike} -body {
+    set path [case_file output_recovery.txt]
+    figure [output::figures $path 1.8 1.8 27 1e-3] vbn_m_recovery_us %.3f
+} -result 82.199
+
+test output-recovery-worst-first {the slower return of vbn_m is taken when it follows the first spike} -body {
+    set path [case_file output_recovery_first.txt]
+    figure [output::figures $path 1.8 1.8 27 1e-3] vbn_m_recovery_us %.3f
+} -result 82.199
+
+test output-recovery-flat {a line that never leaves the band recovers at once} -body {
+    set path [case_file output_swing.txt]
+    figure [output::figures $path 1.8 1.8 27 1e-3] vbn_m_recovery_us
+} -result 0
+
+test output-recovery-late {a line still low at the next spike counts the whole interval} -body {
+    set path [case_file output_recovery_late.txt]
+    figure [output::figures $path 1.8 1.8 27 1e-3] vbn_m_recovery_us %.3f
+} -result 400.000
+
+test output-recovery-no-spike {recovery without an internal spike in the window fails} -body {
+    output::recovery {0 1e-3 2e-3} {0.4 0.4 0.4} {} 0 1e-3 27
+} -returnCodes error -match glob -result {*no internal spike*}
+
 # BAD INPUT
 test output-no-receiver {a record without the receiver's probe fails} -body {
     set path [case_file output_bare.txt]
     output::figures $path 1.8 1.8 27 1e-3
 } -returnCodes error -match glob -result {*no vector i(vprobe_receiver)*}
+
+test output-no-membrane-line {a record without vbn_m fails} -body {
+    set path [case_file output_no_vbn_m.txt]
+    output::figures $path 1.8 1.8 27 1e-3
+} -returnCodes error -match glob -result {*no vector v(xchannel.vbn_m)*}
 
 test output-garbled {a field that is no number fails} -body {
     set path [case_file output_garbled.txt]

@@ -22,11 +22,11 @@ Vprobe_drive drive_drain isyn 0
 
 * CHANNEL CORE
 * The adaptation's output reaches the membrane's input through a probe. Control inputs sit
-* at their inactive levels.
-Xmem vdda 0 vbp vbn isyn vmem 0 0 bias_ok_n refr dpi_membrane
-Xspike vdda 0 vbp vbn vmem vb_th vdda bias_ok 0 bias_ok_n 0 vdda 0 fire_n spike spike_out vbn_s spike_generator
+* at their inactive levels, and the membrane's leak runs from vbn_m, as in the channel.
+Xmem vdda 0 vbp vbn_m isyn vmem 0 0 bias_ok_n refr dpi_membrane
+Xspike vdda 0 vbp vbn vmem vb_th vdda bias_ok 0 bias_ok_n 0 vdda 0 fire_n spike spike_out vbn_s vbn_m spike_generator
 Vprobe_adapt isyn adapt_drain 0
-Xadapt vdda 0 vbp vbn vbn_s spike vb_adw 0 vdda adapt_drain refr dpi_adaptation
+Xadapt vdda 0 vbn vbn_m vbn_s spike vb_adw 0 vdda adapt_drain refr dpi_adaptation
 Xload spike_out 0 0 vccd vccd load_out sky130_fd_sc_hd__inv_1
 
 * Start from the nodes that power-down pins in the channel, as the adaptation bench does.

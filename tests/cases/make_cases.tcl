@@ -707,7 +707,9 @@ proc cases::output_record {name args} {
     }
     set times [lsort -real -unique $times]
 
-    set names {time v(mask) v(spike_out) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)}
+    set lines_all {v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s) v(xchannel.vbn_m)
+        v(xchannel.xadaptation.vbp_a)}
+    set names [concat {time v(mask) v(spike_out) v(xchannel.spike) i(vprobe_receiver)} $lines_all]
     if {[llength $columns]} {
         set names $columns
     }
@@ -747,7 +749,7 @@ proc cases::output_record {name args} {
         }
         set row(v(xchannel.spike)) $inner
 
-        foreach column {v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)} {
+        foreach column $lines_all {
             set value 0.4
             if {[dict exists $lines $column]} {
                 lassign [dict get $lines $column] value steps
@@ -782,5 +784,12 @@ cases::output_record output_missing.txt pulses {{300e-6 12e-6}} internal {299.7e
 cases::output_record output_bounce.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} bounce 1
 cases::output_record output_settle.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_s) {0.42026 {101e-6 0.42}} v(xchannel.xspike.vbp_s) {0.99 {}}}
 cases::output_record output_settle_p.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_s) {0.42026 {101e-6 0.42 400e-6 0.45 420e-6 0.42}} v(xchannel.xspike.vbp_s) {0.98948 {101e-6 0.99}}}
-cases::output_record output_bare.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} columns {time v(mask) v(spike_out) v(xchannel.spike) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s)}
+cases::output_record output_bare.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} columns {time v(mask) v(spike_out) v(xchannel.spike) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s) v(xchannel.vbn_m) v(xchannel.xadaptation.vbp_a)}
+cases::output_record output_settle_m.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_s) {0.40026 {101e-6 0.4}} v(xchannel.vbn_m) {0.40052 {101e-6 0.4}}}
+cases::output_record output_settle_a.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_m) {0.40052 {101e-6 0.4}} v(xchannel.xadaptation.vbp_a) {0.99065 {101e-6 0.99}}}
+# vbn_m dips at each internal spike and steps back; the steps sit off the 2 us grid.
+cases::output_record output_recovery.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_m) {0.4 {301e-6 0.39 351e-6 0.4 701e-6 0.39 781e-6 0.4}}}
+cases::output_record output_recovery_first.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_m) {0.4 {301e-6 0.39 381e-6 0.4 701e-6 0.39 751e-6 0.4}}}
+cases::output_record output_recovery_late.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} lines { v(xchannel.vbn_m) {0.4 {301e-6 0.39 741e-6 0.4}}}
+cases::output_record output_no_vbn_m.txt pulses {{300e-6 12e-6} {700e-6 12e-6}} internal {299.7e-6 699.7e-6} columns {time v(mask) v(spike_out) v(xchannel.spike) i(vprobe_receiver) v(xchannel.vbp) v(xchannel.vbn) v(xchannel.vbn_s) v(xchannel.xspike.vbp_s) v(xchannel.xadaptation.vbp_a)}
 cases::text output_garbled.txt "time v(mask) v(spike_out)\n0 1.8 0\n1e-6 1.8 x\n2e-6 0 0\n"
