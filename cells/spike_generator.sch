@@ -132,18 +132,18 @@ C {lab_pin.sym} 520 1180 0 0 {name=l1067 lab=vbp_s}
 C {lab_pin.sym} 520 1150 0 0 {name=l1068 lab=vdda}
 T {pins vbp_s to vdda in power-down; L = 2 keeps its off leakage in the pA range} 560 1130 0 0 0.2 0.2 {}
 T {MEMBRANE LINE} 2000 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mmcopy1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mmcopy L=12 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 670 0 0 {name=l1167 lab=vdda}
 C {lab_pin.sym} 1980 700 0 0 {name=l1168 lab=vbp}
 C {lab_pin.sym} 2020 730 0 0 {name=l1169 lab=vbn_m}
 C {lab_pin.sym} 2020 700 0 0 {name=l1170 lab=vdda}
-T {two 0.39 nA copies of vbp at tt, as Mncopy. Twice vbn_s's current, because the leak gates hold about 0.4 pF and the line must recover from each reset's dip within the refractory time} 2060 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mmdiode1 L=7.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 0.76 nA at tt, twice vbn_s's current, because the leak gates hold about 0.4 pF and the line must recover from each reset's dip within the refractory time. W = 3, so that its share of I_ref moves little over the corners} 2060 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mmdiode L=8.75 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 820 0 0 {name=l1171 lab=vbn_m}
 C {lab_pin.sym} 1980 850 0 0 {name=l1172 lab=vbn_m}
 C {lab_pin.sym} 2020 880 0 0 {name=l1173 lab=vssa}
 C {lab_pin.sym} 2020 850 0 0 {name=l1174 lab=vssa}
-T {length set in simulation, so that the leaks on vbn_m carry what they carried on vbn: within 2% at tt, 3% less at ss_cold, 10% more at ff_hot} 2060 830 0 0 0.2 0.2 {}
+T {length set in simulation, so that the leaks on vbn_m carry what they would carry on vbn, within 1% at tt, ss_cold and ff_hot} 2060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=Cmhold W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2000 970 0 0 {name=l1175 lab=vbn_m}
 C {lab_pin.sym} 2000 1030 0 0 {name=l1176 lab=vssa}
@@ -154,16 +154,6 @@ C {lab_pin.sym} 1980 1150 0 0 {name=l1178 lab=pd_a}
 C {lab_pin.sym} 2020 1180 0 0 {name=l1179 lab=vssa}
 C {lab_pin.sym} 2020 1150 0 0 {name=l1180 lab=vssa}
 T {pins vbn_m in power-down} 2060 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 700 0 0 {name=Mmcopy2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 670 0 0 {name=l1183 lab=vdda}
-C {lab_pin.sym} 2680 700 0 0 {name=l1184 lab=vbp}
-C {lab_pin.sym} 2720 730 0 0 {name=l1185 lab=vbn_m}
-C {lab_pin.sym} 2720 700 0 0 {name=l1186 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 850 0 0 {name=Mmdiode2 L=7.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 820 0 0 {name=l1187 lab=vbn_m}
-C {lab_pin.sym} 2680 850 0 0 {name=l1188 lab=vbn_m}
-C {lab_pin.sym} 2720 880 0 0 {name=l1189 lab=vssa}
-C {lab_pin.sym} 2720 850 0 0 {name=l1190 lab=vssa}
 T {READY BUFFERS} 1000 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=Mrdyn L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l1069 lab=ready}
