@@ -190,18 +190,18 @@ C {lab_pin.sym} 980 -150 0 0 {name=l1090 lab=mask_b}
 C {lab_pin.sym} 1020 -120 0 0 {name=l1091 lab=and_2}
 C {lab_pin.sym} 1020 -150 0 0 {name=l1092 lab=vssa}
 T {mask input} 1060 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mn3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l1093 lab=and_2}
-C {lab_pin.sym} 980 0 0 0 {name=l1094 lab=ready}
-C {lab_pin.sym} 1020 30 0 0 {name=l1095 lab=and_3}
-C {lab_pin.sym} 1020 0 0 0 {name=l1096 lab=vssa}
-T {reference-ready input} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Mn4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 0 {name=l1097 lab=and_3}
-C {lab_pin.sym} 980 150 0 0 {name=l1098 lab=vbn_s}
-C {lab_pin.sym} 1020 180 0 0 {name=l1099 lab=vssa}
-C {lab_pin.sym} 1020 150 0 0 {name=l1100 lab=vssa}
-T {starve of about 35 nA at ss_cold, so nand_out reaches the loop threshold within 0.6 us of a fast spike} 1060 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mn4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l1097 lab=and_2}
+C {lab_pin.sym} 980 0 0 0 {name=l1098 lab=vbn_s}
+C {lab_pin.sym} 1020 30 0 0 {name=l1099 lab=and_3}
+C {lab_pin.sym} 1020 0 0 0 {name=l1100 lab=vssa}
+T {starve of about 35 nA at ss_cold, so nand_out reaches the loop threshold within 0.6 us of a fast spike} 1060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Mn3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 0 {name=l1093 lab=and_3}
+C {lab_pin.sym} 980 150 0 0 {name=l1094 lab=ready}
+C {lab_pin.sym} 1020 180 0 0 {name=l1095 lab=vssa}
+C {lab_pin.sym} 1020 150 0 0 {name=l1096 lab=vssa}
+T {reference-ready input, at the bottom of the stack so that its channel only sees millivolts. Higher up, the chain's steps at the mask edge and at each spike reached ready, and ready's buffer passed them on through bias_ok_n to vbn} 1060 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Mp1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l1101 lab=vdda}
 C {lab_pin.sym} 1480 -300 0 0 {name=l1102 lab=spike}
