@@ -22,6 +22,7 @@ C {opin.sym} -600 30 0 0 {name=p14 lab=fire_n}
 C {opin.sym} -600 60 0 0 {name=p15 lab=spike}
 C {opin.sym} -600 90 0 0 {name=p16 lab=spike_out}
 C {opin.sym} -600 120 0 0 {name=p17 lab=vbn_s}
+C {opin.sym} -600 150 0 0 {name=p18 lab=vbn_m}
 T {COMPARATOR} 0 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mcmp L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1001 lab=fire_n}
@@ -130,6 +131,29 @@ C {lab_pin.sym} 480 1150 0 0 {name=l1066 lab=pd_b}
 C {lab_pin.sym} 520 1180 0 0 {name=l1067 lab=vbp_s}
 C {lab_pin.sym} 520 1150 0 0 {name=l1068 lab=vdda}
 T {pins vbp_s to vdda in power-down; L = 2 keeps its off leakage in the pA range} 560 1130 0 0 0.2 0.2 {}
+T {MEMBRANE LINE} 2000 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mmcopy L=12 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 0 {name=l1167 lab=vdda}
+C {lab_pin.sym} 1980 700 0 0 {name=l1168 lab=vbp}
+C {lab_pin.sym} 2020 730 0 0 {name=l1169 lab=vbn_m}
+C {lab_pin.sym} 2020 700 0 0 {name=l1170 lab=vdda}
+T {about 0.76 nA at tt, twice vbn_s's current, because the leak gates hold about 0.4 pF and the line must recover from each reset's dip within the refractory time. W = 3, so that its share of I_ref moves little over the corners} 2060 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mmdiode L=8.75 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 820 0 0 {name=l1171 lab=vbn_m}
+C {lab_pin.sym} 1980 850 0 0 {name=l1172 lab=vbn_m}
+C {lab_pin.sym} 2020 880 0 0 {name=l1173 lab=vssa}
+C {lab_pin.sym} 2020 850 0 0 {name=l1174 lab=vssa}
+T {length set in simulation, so that the leaks on vbn_m carry what they would carry on vbn, within 1% at tt, ss_cold and ff_hot} 2060 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=Cmhold W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 0 {name=l1175 lab=vbn_m}
+C {lab_pin.sym} 2000 1030 0 0 {name=l1176 lab=vssa}
+T {about 20 fF; small, because more C slows the recovery from each reset's dip} 2060 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1150 0 0 {name=Mmpin L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1120 0 0 {name=l1177 lab=vbn_m}
+C {lab_pin.sym} 1980 1150 0 0 {name=l1178 lab=pd_a}
+C {lab_pin.sym} 2020 1180 0 0 {name=l1179 lab=vssa}
+C {lab_pin.sym} 2020 1150 0 0 {name=l1180 lab=vssa}
+T {pins vbn_m in power-down} 2060 1130 0 0 0.2 0.2 {}
 T {READY BUFFERS} 1000 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=Mrdyn L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l1069 lab=ready}
@@ -166,18 +190,18 @@ C {lab_pin.sym} 980 -150 0 0 {name=l1090 lab=mask_b}
 C {lab_pin.sym} 1020 -120 0 0 {name=l1091 lab=and_2}
 C {lab_pin.sym} 1020 -150 0 0 {name=l1092 lab=vssa}
 T {mask input} 1060 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mn3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l1093 lab=and_2}
-C {lab_pin.sym} 980 0 0 0 {name=l1094 lab=ready}
-C {lab_pin.sym} 1020 30 0 0 {name=l1095 lab=and_3}
-C {lab_pin.sym} 1020 0 0 0 {name=l1096 lab=vssa}
-T {reference-ready input} 1060 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Mn4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 0 {name=l1097 lab=and_3}
-C {lab_pin.sym} 980 150 0 0 {name=l1098 lab=vbn_s}
-C {lab_pin.sym} 1020 180 0 0 {name=l1099 lab=vssa}
-C {lab_pin.sym} 1020 150 0 0 {name=l1100 lab=vssa}
-T {starve of about 35 nA at ss_cold, so nand_out reaches the loop threshold within 0.6 us of a fast spike} 1060 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mn4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l1097 lab=and_2}
+C {lab_pin.sym} 980 0 0 0 {name=l1098 lab=vbn_s}
+C {lab_pin.sym} 1020 30 0 0 {name=l1099 lab=and_3}
+C {lab_pin.sym} 1020 0 0 0 {name=l1100 lab=vssa}
+T {starve of about 35 nA at ss_cold, so nand_out reaches the loop threshold within 0.6 us of a fast spike} 1060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Mn3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 0 {name=l1093 lab=and_3}
+C {lab_pin.sym} 980 150 0 0 {name=l1094 lab=ready}
+C {lab_pin.sym} 1020 180 0 0 {name=l1095 lab=vssa}
+C {lab_pin.sym} 1020 150 0 0 {name=l1096 lab=vssa}
+T {reference-ready input, at the bottom of the stack so that its channel only sees millivolts. Higher up, the chain's steps at the mask edge and at each spike reached ready, and ready's buffer passed them on through bias_ok_n to vbn} 1060 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Mp1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l1101 lab=vdda}
 C {lab_pin.sym} 1480 -300 0 0 {name=l1102 lab=spike}
@@ -277,3 +301,7 @@ C {lab_pin.sym} 2200 530 0 0 {name=l1164 lab=vssa}
 C {capa.sym} 2350 500 0 0 {name=Cw10 value=2f m=1}
 C {lab_pin.sym} 2350 470 0 0 {name=l1165 lab=ready_n}
 C {lab_pin.sym} 2350 530 0 0 {name=l1166 lab=vssa}
+C {capa.sym} 2500 500 0 0 {name=Cw11 value=10f m=1}
+C {lab_pin.sym} 2500 470 0 0 {name=l1181 lab=vbn_m}
+C {lab_pin.sym} 2500 530 0 0 {name=l1182 lab=vssa}
+T {vbn_m runs to the membrane and the adaptation} 2560 480 0 0 0.2 0.2 {}
