@@ -5,6 +5,7 @@ source [file join $here .. model run.tcl]
 
 namespace eval trim {
     variable order {4 0 1 2 3 5 6 7 4}   ;# codes in the search, code 4 first and last
+    variable lead 4                      ;# code of the conditioning slot ahead of every run, not read
     variable slot 1.0e-3                 ;# s, one code: power-down, wake-up, one pulse and its decay
     variable hold 20e-6                  ;# s, pd asserted at the start of each slot
     variable change 10e-6                ;# s, code set this long into the power-down
@@ -264,10 +265,15 @@ proc trim::environment {name} {
     return $::env($name)
 }
 
+# Every run starts with one conditioning slot whose pulse is not read. The gain node's large
+# capacitor moves by about 0.7 mV with the pulses of the first slots, and without that slot the
+# first pulse alone saw the node off its level in the search and read code 4 0.18% off the last.
 proc trim::run {folder name header codes vdd vdd_dig} {
     variable slot
     variable hold
     variable wake
+    variable lead
+    set codes [linsert $codes 0 $lead]
     set points [register $codes $vdd_dig]
     set map [list @HEADER@ $header @NETLIST@ [environment SIGNOFF_NETLIST] @ROOT@ $run::root \
         @PD@ [power_down [llength $codes] $vdd_dig] \
@@ -276,7 +282,8 @@ proc trim::run {folder name header codes vdd vdd_dig} {
         @STOP@ [expr {[llength $codes] * $slot}] @RECORD@ $name]
     run::spice [run::deck trim_search $folder $map -library benches -name $name]
     set record [file join $folder $name.txt]
-    return [list {*}[decays $record [llength $codes]] [spikes $record $vdd]]
+    lassign [decays $record [llength $codes]] rest taus
+    return [list $rest [lrange $taus 1 end] [spikes $record $vdd]]
 }
 
 proc trim::main {} {
