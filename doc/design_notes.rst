@@ -227,6 +227,27 @@ A second run of `make crossings` at commit 3b509f5, after the start-up changes a
      - 0.07%
      - 0.67% (vccd_high)
 
+Trim
+----
+
+- **Switch on vsyn nearly off at ss_cold.** With each segment's pFET switch between vsyn and the segment's top plate, the switch's body sat at vdda while its source and drain followed vsyn (0.75 to 1.1 V at ss_cold, 1.62 V), so body effect left it barely on. The tau bench read 27.7 us at ss_cold (`signoff sim signoff/dpi_synapse.toml tau --corner ss_cold --schematic`) against 102.9 us at tt, with the segment's plate 0.25 V behind vsyn during the pulse. The switches now sit on the segments' bottom plates, source and body on vdda, where they have their whole Vsg and leak nothing into vsyn. The same bench then read 130.1 us.
+- **The mean moved with C.** With the first trim cut, the mean synaptic current at 5 kHz read 1.554, 1.700 and 1.763 nA at codes 0, 4 and 7 at tt (12.3%, against a 5% row), and resizing C1 alone with no segments gave the same figures, so the cause was in the DPI as built. A split of the output's charge by the terminal it came through showed M5's gate charge as the main term: when the tail falls at each pulse (0.86 to 0.49 V at tt), M5 (Cgs up to 72 fF) takes about 8.2 fC from vsyn and gives it back just after the pulse, near the output's peak. The loss goes as that charge over I_tau·τ, so it shrinks as C grows. Driving M5's gate from an ideal buffer removed it, and so did an ideal −20 fF from the tail to vsyn (2.3% at tt). Sizing alone stopped near 5% at tt and ff_hot. Each segment now has a coupling nFET from vsyn to the tail, switched in with the segment, so every farad of the node carries the same tail-driven charge (development decks: 1.9, 2.0 and 3.0% at tt, ss_cold and ff_hot before the final sizing).
+- **The monitor's open drain.** Left open, isyn_mon dipped 25 mV at each pulse and recovered within about 2 us, so the monitor's gate charge followed the pulse history. It added 3 to 4.5% to the codes' spread, and with the coupling nFETs the mean's deviation from its line reached 10.3 to 11% at the three corners. A 0.5 pF MIM now holds the drain when the pin is open.
+- **Open plates clamped after a live code change.** With the switches on the bottom plates, a segment opened while vsyn is below its rest keeps its plate at vdda, and when vsyn rises the plate is lifted above vdda until the switch's junction conducts. In a trim search that changed codes while the channel ran, code 4 read first and last differed by 3.8% (trim, tt, schematic). The code is now set while pd is asserted, when vsyn is pinned to vdda, and the datasheet says so.
+- **Internal spikes moved tau.** During the first searches the membrane fired on the input pulses and each spike moved vbp by 2.3 to 3.4 mV (review case F2), which changed I_tau during the decays. The search raises the threshold current a hundredfold, as a tester can, and the bench counts internal spikes (row trim_quiet).
+- **Pulses from rest and pulses after a pulse.** A pulse from rest decayed about 2% faster over its 80% to 20% band than one that followed another pulse, and the open segments' plates, left at vdda by the operating point, leaked into vsyn and shortened tau by 0.2% over the first 2 ms. Fitting every pulse in one band of current and priming with three pulses left 0.018% between the two readings of code 4. The final search puts every code in a slot of its own that starts in power-down, so every pulse starts from rest, as in the tau bench: 0.057% at tt and 0.054% at ff_hot (trim, schematic).
+- **tau rises with temperature on top of R(T).** The tau bench at tt with the resistor factor of each temperature reads 99.07, 102.08 and 106.08 us at 0, 27 and 70 C, while R(T) alone predicts 1.072 and 0.906 of the 27 C value. I_tau at itau_mon reads 0.2330, 0.2444 and 0.2670 nA, much flatter than U_T/R (0.85 and 1.26 of its 27 C value), and tau·I_tau/U_T stays within 1.2%. The reference's current is not proportional to U_T, so U_T does not cancel in tau. At 27 C the ss and ff processes then read 133.3 and 76.5 us (1.296 and 0.743 of tt), wider than at their own temperatures (130.1 and 81.1 us), and that is the spread that the trim must cover.
+
+Spike generator and output stage
+--------------------------------
+
+- **Lines kicked through bias_ok.** With the starved stages already on their local lines, output edges still moved vbp by 3.5 mV and vbn by 2.3 mV in a block deck at tt, because the NAND and the output clamp read bias_ok and bias_ok_n straight from the reference, whose starved bias_ok inverters have their starving devices on vbp and vbn in triode. The spike generator now reads local long-channel copies of both signals (ready and ready_n), and the same deck read 0.03 and 0.02 mV.
+- **Starve too weak at the reference's density.** A NAND starve of W=9 L=0.5 on a copy of vbn's density carried 14 nA at tt and 9.5 nA at ss_cold, against the 30 to 50 nA that a 1 us spike needs (review case G2), because the current per micron of width barely changes from L=0.15 to 1 um. The local nFET line vbn_s runs about six times denser than vbn (diode W=0.5 L=19.3), so the NAND's starve of W=8 L=1 carries 47, 34 and 69 nA at tt, ss_cold and ff_hot.
+- **A kit bin that fails at ss, again.** The first vbn_s diode of W=0.42 L=20 stopped the channel's operating point at ss_cold. It is W=0.5 L=19.3, as the other long nFETs.
+- **vbp_s settled late.** With a 5 x 5 um MIM, vbp_s came within its 1% band 471 us after the release at ss_cold, close to the mask's fall at 525 us, because it charges down from vdda at the 0.39 nA copy current. It is held by a 3 x 3 um MIM and settles in 382 us (vbn_s 316 us). No boost was built (review case G3).
+- **Internal spikes counted twice.** The NAND's flip bumps the falling internal spike node by about 50 mV near half height, and the first output measurement counted 20 internal spikes against 10 events at tt. It now re-arms only once the node is under 20% of vdd.
+- **Settling read against the wrong final value.** Taking the local lines' final value just before the first spike caught vbp_s while the feedback limiter's source moved, and the lines read 10 to 12% off at the mask's fall. The final value is now the line's time-weighted median over the window.
+
 Sequencer, co-simulation and level shifter
 -------------------------------------------
 
