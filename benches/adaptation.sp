@@ -47,9 +47,11 @@ tran 1u 20m 0 5u
 wrdata adaptation_on.txt v(spike_out) v(xadapt.vadapt) v(vb_adw)
 
 * WEIGHT AT ZERO
+* 16 ms, because at ss_cold the leak on vbn_m stretches the interval to about 1.3 ms and 14 ms
+* held only ten events.
 alterparam i_adw=0
 reset
-tran 1u 14m 0 5u
+tran 1u 16m 0 5u
 wrdata adaptation_off.txt v(spike_out) v(xadapt.vadapt) v(vb_adw)
 .endc
 .end

@@ -83,12 +83,12 @@ C {lab_pin.sym} -20 250 0 0 {name=l1040 lab=vgain}
 C {lab_pin.sym} 20 280 0 0 {name=l1041 lab=vssa}
 C {lab_pin.sym} 20 250 0 0 {name=l1042 lab=tail}
 T {gain side} 60 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=Mgb L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=Mgb L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 0 {name=l1043 lab=vdda}
 C {lab_pin.sym} 480 100 0 0 {name=l1044 lab=vbp_a}
 C {lab_pin.sym} 520 130 0 0 {name=l1045 lab=vgain}
 C {lab_pin.sym} 520 100 0 0 {name=l1046 lab=vdda}
-T {I_gain for the gain diode, a 1:1 copy of Mgl} 560 80 0 0 0.2 0.2 {}
+T {I_gain for the gain diode, a quarter of Mgl} 560 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mgd L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l1051 lab=vgain}
 C {lab_pin.sym} 480 400 0 0 {name=l1052 lab=vgain}
@@ -134,18 +134,18 @@ C {lab_pin.sym} 2020 280 0 0 {name=l1075 lab=vssa}
 C {lab_pin.sym} 2020 250 0 0 {name=l1076 lab=vssa}
 T {subtracts I_adapt from the membrane's input current} 2060 230 0 0 0.2 0.2 {}
 T {GAIN LINE} 2500 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=Mgc L=12 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=Mgc L=12 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -330 0 0 {name=l1087 lab=vbp_a}
 C {lab_pin.sym} 2480 -300 0 0 {name=l1088 lab=vbn}
 C {lab_pin.sym} 2520 -270 0 0 {name=l1089 lab=vssa}
 C {lab_pin.sym} 2520 -300 0 0 {name=l1090 lab=vssa}
-T {sets I_gain, about 280 pA at tt (I_ref/11, from simulation). vgain jumps at every spike, so the gain mirror has its own line and nothing on vbp or vbn has its drain there} 2560 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -150 0 0 {name=Mgl L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four times I_gain, about 1.1 nA at tt. Four units and long copies keep the gain's mismatch near the old pair's (review case J2). vgain jumps at every spike, so the gain mirror has its own line and nothing on vbp or vbn has its drain there} 2560 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -150 0 0 {name=Mgl L=16 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -180 0 0 {name=l1091 lab=vdda}
 C {lab_pin.sym} 2480 -150 0 0 {name=l1092 lab=vbp_a}
 C {lab_pin.sym} 2520 -120 0 0 {name=l1093 lab=vbp_a}
 C {lab_pin.sym} 2520 -150 0 0 {name=l1094 lab=vdda}
-T {diode of vbp_a; short, so the line falls from vdda and settles before the mask falls} 2560 -170 0 0 0.2 0.2 {}
+T {diode of vbp_a, four units, whose current lets the line settle before the mask falls with L = 16} 2560 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=Cghold W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2500 -30 0 0 {name=l1095 lab=vbp_a}
 C {lab_pin.sym} 2500 30 0 0 {name=l1096 lab=vdda}

@@ -237,6 +237,11 @@ Trim
 - **Internal spikes moved tau.** During the first searches the membrane fired on the input pulses and each spike moved vbp by 2.3 to 3.4 mV (review case F2), which changed I_tau during the decays. The search raises the threshold current a hundredfold, as a tester can, and the bench counts internal spikes (row trim_quiet).
 - **Pulses from rest and pulses after a pulse.** A pulse from rest decayed about 2% faster over its 80% to 20% band than one that followed another pulse, and the open segments' plates, left at vdda by the operating point, leaked into vsyn and shortened tau by 0.2% over the first 2 ms. Fitting every pulse in one band of current and priming with three pulses left 0.018% between the two readings of code 4. The final search puts every code in a slot of its own that starts in power-down, so every pulse starts from rest, as in the tau bench: 0.057% at tt and 0.054% at ff_hot (trim, schematic).
 - **tau rises with temperature on top of R(T).** The tau bench at tt with the resistor factor of each temperature reads 99.07, 102.08 and 106.08 us at 0, 27 and 70 C, while R(T) alone predicts 1.072 and 0.906 of the 27 C value. I_tau at itau_mon reads 0.2330, 0.2444 and 0.2670 nA, much flatter than U_T/R (0.85 and 1.26 of its 27 C value), and tau·I_tau/U_T stays within 1.2%. The reference's current is not proportional to U_T, so U_T does not cancel in tau. At 27 C the ss and ff processes then read 133.3 and 76.5 us (1.296 and 0.743 of tt), wider than at their own temperatures (130.1 and 81.1 us), and that is the spread that the trim must cover.
+- **Floating coupling node.** With only an nFET tail switch, the coupling node of a segment that was out floated, forward-biased its junction at each pulse and moved τ by 2.5% with the history of codes. A pFET on trimK_a now holds it at vdda while the segment is out, so the coupling nFET is off.
+- **Tail switch that could not pass the rest level.** After a long rest the tail sits near 1.35 V, which an nFET switch with its gate at vdda cannot pass, and the coupling node kept a level that depended on the history of codes. Each tail switch is a transmission gate, with a pFET half on trimK_b.
+- **Rest clamp too weak.** The first clamp (W=0.42 L=1) left the leak stack only 1 to 2 U_T at tt and ss_cold, and a quarter of the first pulse's kick on vbp remained (review case H1). It is W=0.42 L=0.5, in series with an nFET on pd_b that cuts it in power-down.
+- **Code 4 read first and last drifted apart again.** With the coupling devices, the monitor's hold and the rest clamp, code 4 read first and last differed by 0.14% at tt (trim bench at commit 5b17133, synapse drawn and extracted), over the 0.1% row. The first pulse after the operating point found the synapse's gain node (1.35 pF fed by about 36 pA) 0.8 mV from the level that the search's later pulses keep it at, and its peak 1.7% higher. Starting from the operating point with pd released cut the difference to 0.090%. A conditioning slot at code 4, whose pulse is not read, now precedes every run of the search, and the same bench reads 0.065%.
+- **Operating points at ss_cold.** With the drawn synapse and the new lines, the model bench's ladder and channel decks failed their operating points at ss_cold under reltol 1e-4 (dynamic and true gmin stepping and source stepping all failed). Both decks now allow 100 gmin and source steps, and ngspice's spice3 gmin stepping then converges (operating points of both decks at ss_cold, run alone).
 
 Spike generator and output stage
 --------------------------------
@@ -247,6 +252,9 @@ Spike generator and output stage
 - **vbp_s settled late.** With a 5 x 5 um MIM, vbp_s came within its 1% band 471 us after the release at ss_cold, close to the mask's fall at 525 us, because it charges down from vdda at the 0.39 nA copy current. It is held by a 3 x 3 um MIM and settles in 382 us (vbn_s 316 us). No boost was built (review case G3).
 - **Internal spikes counted twice.** The NAND's flip bumps the falling internal spike node by about 50 mV near half height, and the first output measurement counted 20 internal spikes against 10 events at tt. It now re-arms only once the node is under 20% of vdd.
 - **Settling read against the wrong final value.** Taking the local lines' final value just before the first spike caught vbp_s while the feedback limiter's source moved, and the lines read 10 to 12% off at the mask's fall. The final value is now the line's time-weighted median over the window.
+- **The membrane's leak on vbn.** Each reset of vmem (about 0.3 V to 0 V) pulled vbn through the leak's gate-drain capacitance by 2.1 to 2.4 mV, and on vbn_s the same leak would have dipped that line by 11 mV and taken up to 35% of the starved stages' current (review case H3). The membrane's and the adaptation's leaks now take their gates from a line of their own, vbn_m. Its first diode (two W=1 L=7.5 devices on two W=1 L=20 copies) carried the leaks' current within 2% at tt but 10% high at ff_hot. One W=3 L=12 copy into one W=2 L=8.75 diode keeps it within 1% at the three corners (development decks of the line).
+- **The adaptation's gain current on vbp.** The two long pFETs that set the adaptation's gain current had their drain on the gain diode's node, which jumps at every spike, and moved vbp with it. They now mirror a local line vbp_a, which an nFET on vbn feeds into a short pFET diode held by a 3 x 3 um MIM.
+- **ready high in the NAND's stack.** With the ready nFET in the middle of the NAND's stack, the chain's steps at the mask's edge and at each spike reached ready through its gate-drain capacitance, and ready's buffer passed them through bias_ok_n to vbn. The ready nFET now sits at the bottom of the stack, where its drain moves by millivolts. After the three changes the channel bench at tt at commit 5b17133 (synapse and membrane drawn and extracted) reads 0.60 mV on vbp and 0.17 mV on vbn over the 10 ms after the mask, against 3.6 to 4.3 mV before.
 
 Sequencer, co-simulation and level shifter
 -------------------------------------------

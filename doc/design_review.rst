@@ -229,3 +229,187 @@ The reference's start-up sensing, a power-on hold of bias_ok, a boosted settle o
      - medium
      - An nFET on bias_ok_n in series with the hold device disarms the hold once bias_ok is up. It is armed again while bias_ok_n is high, that is in power-down, during the wake-up delay and after a supply collapse. With it the step of 1.62 to 1.98 V no longer trips at any corner.
      - supply_step_hold at every corner, with the fault bias_ok_open on the ramps
+
+
+Review of the built channel
+---------------------------
+
+The built channel (every row met, synapse and membrane drawn) was reviewed from its netlists, the signoff report and a rerun of the channel bench at tt with twenty inner nodes saved. The repairs below were then built; F4 concerns a column of channels and is carried by the column's own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The extracted τ sat 1.9% under its upper limit (137.3 us at ss_cold in the channel's configuration, 136.0 us in the synapse's), because extraction adds about 9% to the schematic and the spread was centred near 106 us.
+     - high
+     - C1 was cut and the trim segment that is in at code 4 took part of its place, with the coupling devices and the monitor's gate counted in the node. FIGURE_F1
+     - tau_centred (75.6 to 129.6 us) at every corner in the channel's and the synapse's configurations, extracted
+   * - F2
+     - Each output spike moved vbn by +9.3 mV and vbp by −4 mV for tens of microseconds, because the spike generator's starved stages, its feedback limiter and the refractory discharge had their gates on the reference's lines and their drains swung rail to rail.
+     - high (column), medium (one channel)
+     - The spike generator makes local lines vbn_s and vbp_s (copies into held diodes) for its starved stages, its limiter and the refractory discharge, and vbn_m for the membrane's leak. It reads local copies of bias_ok and bias_ok_n. The adaptation's gain bias moved off vbp. A rest clamp keeps the synapse's leak conducting while vsyn rests, so the first pulse after a long rest no longer moves vbp. FIGURE_F2
+     - line_kick (at most 1 mV), local_line_settling (1% at the mask's fall)
+   * - F3
+     - spike_out rose in 0.7 us and fell in 2.2 us, and the vccd inverter reading it took 7.2 pJ an event.
+     - medium
+     - A starved NAND drives a regenerative pair of unstarved inverters with a feedback MIM from the pair's output back to its input, and a third inverter outside the loop drives spike_out. FIGURE_F3
+     - output_rise, output_fall (at most 100 ns), receiver_energy (at most 1 pJ), output_delay, output_events
+   * - F4
+     - Eight cores on one reference would put eight times the gate load on vbp and vbn and miss the 300 us wake-up.
+     - high (column)
+     - Not built in this step. The column's reference is sized for its load in the column's own work.
+     - the column's wake-up row (not built yet)
+   * - F5
+     - The tests wrote their input records inside the test procedures.
+     - low
+     - tests/cases/make_cases.tcl writes every input once into tests/cases, and the tests read them there.
+     - tests/cases.test fails when a committed case differs from what the generator writes
+
+Review of the plan for the trim
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - No pin showed a core's τ: itau_mon reads I_tau, not C, and the output rate does not move with τ.
+     - high
+     - isyn_mon, the drain of a copy of the synapse's output device. A tester holds it at vssa through an ammeter, applies one pulse and fits the decay.
+     - the trim bench reads only the channel's pins, and its rows
+   * - T2
+     - Extraction returns the drawn length of each res_xhigh_po segment and drops the restore of its tempco.
+     - high
+     - Not applicable yet: the reference is still simulated from its schematic, where L × xhigh_tc holds. It is carried by the drawn reference.
+     - the drawn reference's DC deck (not built yet)
+   * - T3
+     - alterparam and reset might draw a new mismatch sample between codes.
+     - low
+     - The search steps the code with PWL sources inside one transient and reads code 4 first and last. Each code is set while pd is asserted, so every pulse starts from rest.
+     - trim_repeat (at most 0.1%) at every corner, trim_mismatch on 30 samples
+   * - T4
+     - The shifters' minimum-length vccd input inverter leaks nanoamperes at ff_hot in either state, and static trim bits make it permanent.
+     - high
+     - Both devices of the input inverter have L = 1 um.
+     - vccd_down and vccd_up (at most 1 nA at ff_hot, vccd at 1.62 and 1.98 V, codes 4 and 7)
+   * - T5
+     - Binary units beside a fixed part give steps from 10% down to 5.9% of τ, and some untrimmed τ that no code brings within 4%.
+     - medium
+     - Segments sized for steps of about ×1.07 with the switches' capacitance counted. No ladder of eight codes with code 4 untrimmed can bring all of 79 to 146 us within 4%: four steps below code 4 reach at most (104/96)^4 = 1.377 against 146/104 = 1.404, and the best possible ladder leaves 4.24%.
+     - trim_sweep (pending, out of reach by analysis), step table in the datasheet
+
+Review of the repairs and the trim as planned
+---------------------------------------------
+
+The plan for the trim's segments and monitor, the spike generator's local lines and its new output stage went to a reviewer outside the design with the specification only. The reviewer worked the cases with ngspice decks of its own. A second plan, with the synapse's coupling devices, the monitor's hold, the membrane's own local line and a rest clamp on the synapse, went to another reviewer outside the design in the same way (cases H1 to H3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - In the planned output stage spike_out came from the regenerative loop itself, and its rise took 136 to 536 ns, because the loop could not regenerate until spike_out crossed the second inverter's threshold.
+     - high
+     - A third unstarved inverter outside the loop drives spike_out.
+     - output_rise, output_fall, receiver_energy
+   * - G2
+     - The feedback capacitor loaded a slow starved node, so events came 8 to 24 us late and a 2 us spike could give none.
+     - medium
+     - The NAND's starve current is sized for a 1 us spike (34 nA at ss_cold) from the denser local line vbn_s.
+     - output_delay (at most 1 us), output_events (0)
+   * - G3
+     - The local lines charged from their copies' 0.3 nA might not settle before the mask falls at ss_cold.
+     - medium
+     - Small MIMs on the local lines (7 x 7 and 3 x 3 um) and a denser nFET line, checked against the kick. No boost was needed.
+     - local_line_settling (within 1% at the mask's fall, every corner)
+   * - G4
+     - Steps of up to 1.0843 leave gaps in which no code lands within 4%, and the MIM's cap-high corner widens them.
+     - medium
+     - The ladder keeps its steps under 104/96. FIGURE_G4
+     - trim_error at every corner, trim_mismatch, the step table
+   * - G5
+     - With vccd at 1.98 V and vdda at 1.62 V, the receiving kit inverter draws about 84 nA at ff_hot while spike_out is high.
+     - medium
+     - Not changed. spike_out stays at vdda level, and the datasheet asks for vccd no higher than vdda + 0.1 V at the receiver or a vdda-supplied first gate. FIGURE_G5
+     - receiver_energy at the three corners (vccd equal to vdda), the crossings vccd_high and vccd_low outside CI
+   * - G6
+     - The untrimmed setting is code 4, so a register that resets to 000 selects code 0 and τ falls by a quarter.
+     - low
+     - The datasheet gives 100 as the register's reset value.
+     - datasheet, trim procedure
+   * - G7
+     - The sweep over 79 to 146 us is known to be out of reach, so its row cannot pass.
+     - low
+     - The row stays as asked and stands in the pending list with its best figure and three recorded attempts.
+     - trim_sweep (pending)
+   * - H1
+     - A rest clamp of W=0.42 L=1 left the leak stack only 1 to 2 U_T at tt and ss_cold, and 23 to 33% of the first pulse's kick on vbp remained.
+     - medium
+     - The clamp is W=0.42 L=0.5 in series with its pd_b nFET, so vsyn rests 80 to 270 mV under vdda and 12 to 19% of the kick remains.
+     - line_kick
+   * - H2
+     - The coupling nFETs' widths did not follow the segments, so the largest segment got 72% of the coupling per farad.
+     - low
+     - Each coupling nFET's width is in proportion to its segment's capacitance.
+     - trim_mean at every corner
+   * - H3
+     - On vbn_s the membrane's leak would dip the line by 11 mV at every reset and take up to 35% of the starved stages' current.
+     - low
+     - The membrane's leak has its own local line vbn_m, whose dip recovers within the refractory time, while the membrane is held.
+     - line_kick, channel_typical, channel_corners, tau_mem
+
+Review of the bias lines and the trim as built
+----------------------------------------------
+
+Building the second plan moved the membrane's and the adaptation's leaks onto vbn_m, gave the adaptation's gain current a local line vbp_a, moved the NAND's ready input to the bottom of its stack, completed the synapse's tail switches and added a conditioning slot to the trim search. That plan went to a third reviewer outside the design with the specification only. The reviewer modelled the reference's lines with ideal currents into diodes and did not model the spike generator, so the NAND's ready input and the 1 mV kick were left to the channel bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - With a fixed kick per pulse on the synapse's gain node (0.51 fC, sized to the trim search's figures), vg would shift by 0.55, 2.7 and 9.9 mV at 1, 5 and 20 kHz, and the gain would rise by 28% over the range, which alone gives 11.7% from the line.
+     - high
+     - Not changed. The reviewer's kick was a model, and the synapse's own linearity bench, with vg in the circuit, reads FIGURE_J1. The trim reads τ, which does not follow I_g in the DPI, and the conditioning slot only brings vg to the level that the search's later pulses keep.
+     - syn_linearity and syn_mean_law at every corner, trim_repeat
+   * - J2
+     - The adaptation's gain mirror on vbp_a (W=1 L=4, 1:1) spreads the gain current by 8.9% σ under mismatch, against 1.7% for the old pair on vbp.
+     - medium
+     - Four W=1 L=12 sinks on vbn feed a diode of four W=1 L=16 pFETs, and one W=1 L=16 pFET copies a quarter of it (3.4% σ in the reviewer's deck, 1.5 nW more).
+     - adaptation_growth and adaptation_off_spread at every corner, local_line_settling, power_active
+   * - J3
+     - With the slowest reference that the wake-up row allows, vbn_m is 0.89 mV short of its final value at the mask's fall at ss, so the leak is 2.4% low.
+     - low
+     - Not changed. The built reference wakes faster than that bound, and the channel bench reads the lines' settling in current terms at the mask's fall.
+     - local_line_settling (within 1% at every corner)
+   * - J4
+     - vbn_m's own mismatch (1.0 mV σ) adds 3.0% to the spread of every leak on it.
+     - low
+     - Not changed. The spread enters the output rate's σ/μ under mismatch, which has a wide margin.
+     - mismatch (rate σ/μ, 30 samples at tt)
+   * - J5
+     - vbn_m's diode and the reference's vbn diode lie in different width bins of the nFET model, so the leak on vbn_m tracks the leak on vbn only by the diode's tuned length (0.95 to 1.05 in the reviewer's setup).
+     - low
+     - Not changed. On the built reference the leak's current on vbn_m stays within 1% of its value on vbn at the three corners.
+     - tau_mem and the channel's rows at every corner
