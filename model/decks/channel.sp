@@ -7,8 +7,9 @@ Vpd pd_source 0 PWL(0 {vdd_dig} 100u {vdd_dig} 100.01u 0)
 Vspike spike_source 0 PULSE(0 1.8 13u 10n 10n 1u 200u)
 
 * TOLERANCES
-* 100 gmin and source steps, because the default ten failed the operating point at ss_cold.
-.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear itl1=1000 gminsteps=100 srcsteps=100
+* The channel bench's tolerances. With reltol at 1e-4 the operating point failed at ss_cold, and
+* gmin stepping then settled on a state with vbn above vdda.
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 method=gear itl1=1000
 
 .control
 set wr_singlescale

@@ -42,9 +42,8 @@ Vmeter isyn_mon 0 0
 Xmem vdda 0 vbp vbn mem_in vmem vdda 0 bias_ok_n 0 dpi_membrane
 
 * TOLERANCES
-* As in the other decks of the model bench, with 100 steps for gmin and source stepping. The
-* default ten failed the operating point at ss_cold with the drawn synapse.
-.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear itl1=1000 gminsteps=100 srcsteps=100
+* The trim search's tolerances. With reltol at 1e-4 the operating point failed at ss_cold.
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17 method=gear itl1=1000
 
 .control
 set wr_singlescale

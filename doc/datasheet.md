@@ -23,7 +23,7 @@ The macro is one spiking neuron channel for a taxel of an event-based tactile se
 | vdda, vssa | supply | analog | 1.62 to 1.98 V |
 | vccd, vssd | supply | digital | sequencer and level-shifter inputs, 1.62 to 1.98 V, may come up before or after vdda |
 | spike_in | input | vdda | input events, 1 us pulses, any rate up to 20 kHz |
-| spike_out | output | vdda | output events, pulses of about 6 us, held low in power-down, while masked and until the reference is ready |
+| spike_out | output | vdda | output events, pulses of about FIGURE_WIDTH with edges under 1 ns, held low in power-down, while masked and until the reference is ready |
 | pd | input | vccd | power-down, high active |
 | clk | input | vccd | sequencer clock, 32.768 kHz |
 | rst_mem, mask | internal | vccd | sequencer outputs into the channel |
@@ -32,6 +32,8 @@ The macro is one spiking neuron channel for a taxel of an event-based tactile se
 | vb_th | bias | vdda | threshold, gate of a pFET diode W=8 L=5 on vdda carrying I_th = 0.3 nA |
 | vb_adw | bias | vssa | adaptation weight, gate of an nFET diode W=4 L=4 on vssa carrying I_adw = 2.5 nA (0.5 nA is weak, 5 nA strong, 0 turns adaptation off) |
 | itau_mon | output | vssa | drain of a copy of the synapse's leak current I_tau, for test. Tie to vssa through an ammeter or leave open |
+| tau_trim[2:0] | input | vccd | static τ trim code from a register, 100 (code 4) untrimmed. Change it only while pd is high |
+| isyn_mon | output | vssa | drain of a copy of the synapse's output device, for reading τ at test. Hold it at vssa through an ammeter or leave open |
 
 Each bias pin expects a diode-connected transistor of the given type and rail, fed by the stated current from outside the macro's vdda. The currents scale the channel's behaviour as the DPI equations say: the charge per input event follows I_g·I_w/I_tau, and the output rate at a given input rate rises with I_g and I_w and falls with I_th.
 
