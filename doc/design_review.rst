@@ -248,17 +248,17 @@ The built channel (every row met, synapse and membrane drawn) was reviewed from 
    * - F1
      - The extracted τ sat 1.9% under its upper limit (137.3 us at ss_cold in the channel's configuration, 136.0 us in the synapse's), because extraction adds about 9% to the schematic and the spread was centred near 106 us.
      - high
-     - C1 was cut and the trim segment that is in at code 4 took part of its place, with the coupling devices and the monitor's gate counted in the node. FIGURE_F1
+     - C1 was cut and the trim segment that is in at code 4 took part of its place, with the coupling devices and the monitor's gate counted in the node. In the run of .ci/run on a clean clone at commit ffd023b τ at code 4 reads 101.7, 124.7 and 83.5 us in the channel's configuration and 98.3, 123.5 and 78.5 us in the synapse's (tt, ss_cold, ff_hot, extracted).
      - tau_centred (75.6 to 129.6 us) at every corner in the channel's and the synapse's configurations, extracted
    * - F2
      - Each output spike moved vbn by +9.3 mV and vbp by −4 mV for tens of microseconds, because the spike generator's starved stages, its feedback limiter and the refractory discharge had their gates on the reference's lines and their drains swung rail to rail.
      - high (column), medium (one channel)
-     - The spike generator makes local lines vbn_s and vbp_s (copies into held diodes) for its starved stages, its limiter and the refractory discharge, and vbn_m for the membrane's leak. It reads local copies of bias_ok and bias_ok_n. The adaptation's gain bias moved off vbp. A rest clamp keeps the synapse's leak conducting while vsyn rests, so the first pulse after a long rest no longer moves vbp. FIGURE_F2
+     - The spike generator makes local lines vbn_s and vbp_s (copies into held diodes) for its starved stages, its limiter and the refractory discharge, and vbn_m for the membrane's leak. It reads local copies of bias_ok and bias_ok_n. The adaptation's gain bias moved off vbp. A rest clamp keeps the synapse's leak conducting while vsyn rests, so the first pulse after a long rest no longer moves vbp. In the run of .ci/run on a clean clone at commit ffd023b vbp and vbn move by at most 0.60, 0.67 and 0.53 mV over the 10 ms after the mask (tt, ss_cold, ff_hot).
      - line_kick (at most 1 mV), local_line_settling (1% at the mask's fall)
    * - F3
      - spike_out rose in 0.7 us and fell in 2.2 us, and the vccd inverter reading it took 7.2 pJ an event.
      - medium
-     - A starved NAND drives a regenerative pair of unstarved inverters with a feedback MIM from the pair's output back to its input, and a third inverter outside the loop drives spike_out. FIGURE_F3
+     - A starved NAND drives a regenerative pair of unstarved inverters with a feedback MIM from the pair's output back to its input, and a third inverter outside the loop drives spike_out. In the run of .ci/run on a clean clone at commit ffd023b spike_out rises in 0.61, 0.83 and 0.52 ns and falls in 0.43, 0.54 and 0.40 ns, and the receiver takes 0.003, 0.002 and 0.013 pJ an event (tt, ss_cold, ff_hot).
      - output_rise, output_fall (at most 100 ns), receiver_energy (at most 1 pJ), output_delay, output_events
    * - F4
      - Eight cores on one reference would put eight times the gate load on vbp and vbn and miss the 300 us wake-up.
@@ -341,12 +341,12 @@ The plan for the trim's segments and monitor, the spike generator's local lines 
    * - G4
      - Steps of up to 1.0843 leave gaps in which no code lands within 4%, and the MIM's cap-high corner widens them.
      - medium
-     - The ladder keeps its steps under 104/96. FIGURE_G4
+     - The ladder keeps its steps under 104/96. The built steps run from 1.043 to 1.080 over the three corners (trim bench in the run of .ci/run on a clean clone at commit ffd023b).
      - trim_error at every corner, trim_mismatch, the step table
    * - G5
      - With vccd at 1.98 V and vdda at 1.62 V, the receiving kit inverter draws about 84 nA at ff_hot while spike_out is high.
      - medium
-     - Not changed. spike_out stays at vdda level, and the datasheet asks for vccd no higher than vdda + 0.1 V at the receiver or a vdda-supplied first gate. FIGURE_G5
+     - Not changed. spike_out stays at vdda level, and the datasheet asks for vccd no higher than vdda + 0.1 V at the receiver or a vdda-supplied first gate. At vccd equal to vdda the receiver's static current reads at most 0.026 nA with spike_out high (channel bench at ff_hot in the run of .ci/run on a clean clone at commit ffd023b).
      - receiver_energy at the three corners (vccd equal to vdda), the crossings vccd_high and vccd_low outside CI
    * - G6
      - The untrimmed setting is code 4, so a register that resets to 000 selects code 0 and τ falls by a quarter.
@@ -391,7 +391,7 @@ Building the second plan moved the membrane's and the adaptation's leaks onto vb
    * - J1
      - With a fixed kick per pulse on the synapse's gain node (0.51 fC, sized to the trim search's figures), vg would shift by 0.55, 2.7 and 9.9 mV at 1, 5 and 20 kHz, and the gain would rise by 28% over the range, which alone gives 11.7% from the line.
      - high
-     - Not changed. The reviewer's kick was a model, and the synapse's own linearity bench, with vg in the circuit, reads FIGURE_J1. The trim reads τ, which does not follow I_g in the DPI, and the conditioning slot only brings vg to the level that the search's later pulses keep.
+     - Not changed. The reviewer's kick was a model, and the synapse's own linearity bench, with vg in the circuit, reads 5.5, 4.4 and 4.7% at tt, ss_cold and ff_hot, with the mean law at 1.02, 0.99 and 1.00 (the run of .ci/run on a clean clone at commit ffd023b). The trim reads τ, which does not follow I_g in the DPI, and the conditioning slot only brings vg to the level that the search's later pulses keep.
      - syn_linearity and syn_mean_law at every corner, trim_repeat
    * - J2
      - The adaptation's gain mirror on vbp_a (W=1 L=4, 1:1) spreads the gain current by 8.9% σ under mismatch, against 1.7% for the old pair on vbp.
