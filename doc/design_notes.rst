@@ -241,7 +241,7 @@ Trim
 - **Tail switch that could not pass the rest level.** After a long rest the tail sits near 1.35 V, which an nFET switch with its gate at vdda cannot pass, and the coupling node kept a level that depended on the history of codes. Each tail switch is a transmission gate, with a pFET half on trimK_b.
 - **Rest clamp too weak.** The first clamp (W=0.42 L=1) left the leak stack only 1 to 2 U_T at tt and ss_cold, and a quarter of the first pulse's kick on vbp remained (review case H1). It is W=0.42 L=0.5, in series with an nFET on pd_b that cuts it in power-down.
 - **Code 4 read first and last drifted apart again.** With the coupling devices, the monitor's hold and the rest clamp, code 4 read first and last differed by 0.14% at tt (trim bench at commit 5b17133, synapse drawn and extracted), over the 0.1% row. The first pulse after the operating point found the synapse's gain node (1.35 pF fed by about 36 pA) 0.8 mV from the level that the search's later pulses keep it at, and its peak 1.7% higher. Starting from the operating point with pd released cut the difference to 0.090%. A conditioning slot at code 4, whose pulse is not read, now precedes every run of the search, and the same bench reads 0.065%.
-- **trim_temperature short at ff_hot.** In the run of .ci/run at commit ffd023b, ff_hot trims to code 7 at 27 C (81.1 us, 18.9% short of 100 us, in the pending list) and reads 84.77 us at 70 C against the 85 us floor. The code saturates, so the row rests on code 7's ratio to code 4 alone (1.150 at ff_hot). A larger S0 would raise that ratio with every step still under 104/96. It has not been built yet, and the row stands in the pending list.
+- **trim_temperature short at ff_hot.** In the run of .ci/run at commit ffd023b, ff_hot trims to code 7 at 27 C (81.1 us, 18.9% short of 100 us, in the pending list) and reads 84.77 us at 70 C against the 85 us floor. The code saturates, so the row rests on code 7's ratio to code 4 alone (1.150 at ff_hot). Raising it with every step still under 104/96 needs more than a larger S0 or S1, because ss_cold's steps from code 0 to 1 and 1 to 2 are already 1.080, so S2 has to shrink against C1 as well. That has not been built yet, and the row stands in the pending list.
 - **Operating points at ss_cold.** With the drawn synapse and the new lines, the model bench's ladder and channel decks failed their operating points at ss_cold under reltol 1e-4 (gmin and source stepping both failed). With 100 gmin steps the channel deck's operating point converged on a state with vbn at 4.4 V and 1 mA from vdda, and the channel never fired. Both decks now use the tolerances of the channel bench and the trim search, with the default reltol, and their operating points converge directly (both decks at ss_cold, run alone).
 
 Spike generator and output stage
