@@ -37,6 +37,15 @@ proc pin {name layer x y index} {
 }
 
 # DEVICES
+# Margins of the generator's drawing from the device's corner to its channel, along L and
+# along W, and from the channel's edge to the gate strip's centre.
+proc margins {device} {
+    if {[string match pfet* $device]} {
+        return {0.47 0.5 0.32}
+    }
+    return {0.29 0.44 0.275}
+}
+
 # One kit transistor with no guard ring, its lower left corner at (x, y). The result gives
 # the centres of its metal strips: source or drain at left and right, gate at top and bottom.
 # The margins and offsets are those of the generator's drawing, which the DRC run confirms.
@@ -44,11 +53,7 @@ proc pin {name layer x y index} {
 proc place {name device x y w l} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${device} $name w $w l $l nf 1 guard 0
-    if {[string match pfet* $device]} {
-        lassign {0.47 0.5 0.32} margin_x margin_y gate_offset
-    } else {
-        lassign {0.29 0.44 0.275} margin_x margin_y gate_offset
-    }
+    lassign [margins $device] margin_x margin_y gate_offset
     set cx [expr {$x + $l / 2.0 + $margin_x}]
     set cy [expr {$y + $w / 2.0 + $margin_y}]
     set strip [expr {$l / 2.0 + 0.145}]
@@ -60,8 +65,7 @@ proc place {name device x y w l} {
 
 # Lower left corner that puts the device's centre at height cy.
 proc bottom_for {device w cy} {
-    set margin [expr {[string match pfet* $device] ? 0.5 : 0.44}]
-    return [expr {$cy - $w / 2.0 - $margin}]
+    return [expr {$cy - $w / 2.0 - [lindex [margins $device] 1]}]
 }
 
 # The same device turned a quarter turn, for a long-channel unit in a narrow row. The result
@@ -71,11 +75,7 @@ proc place_upright {name device x y w l} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__${device} $name w $w l $l nf 1 guard 0
     rotate 90
-    if {[string match pfet* $device]} {
-        lassign {0.47 0.5 0.32} margin_l margin_w gate_offset
-    } else {
-        lassign {0.29 0.44 0.275} margin_l margin_w gate_offset
-    }
+    lassign [margins $device] margin_l margin_w gate_offset
     set cx [expr {$x + $w / 2.0 + $margin_w}]
     set cy [expr {$y + $l / 2.0 + $margin_l}]
     set strip [expr {$l / 2.0 + 0.145}]
