@@ -47,8 +47,7 @@ tran 1u 20m 0 5u
 wrdata adaptation_on.txt v(spike_out) v(xadapt.vadapt) v(vb_adw)
 
 * WEIGHT AT ZERO
-* 16 ms, because at ss_cold the leak on vbn_m stretches the interval to about 1.3 ms and 14 ms
-* held only ten events.
+* 16 ms, because at ss_cold the interval is about 1.3 ms and 14 ms held only ten events.
 alterparam i_adw=0
 reset
 tran 1u 16m 0 5u

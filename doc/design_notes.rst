@@ -240,7 +240,7 @@ Trim
 - **Floating coupling node.** With only an nFET tail switch, the coupling node of a segment that was out floated, forward-biased its junction at each pulse and moved τ by 2.5% with the history of codes. A pFET on trimK_a now holds it at vdda while the segment is out, so the coupling nFET is off.
 - **Tail switch that could not pass the rest level.** After a long rest the tail sits near 1.35 V, which an nFET switch with its gate at vdda cannot pass, and the coupling node kept a level that depended on the history of codes. Each tail switch is a transmission gate, with a pFET half on trimK_b.
 - **Rest clamp too weak.** The first clamp (W=0.42 L=1) left the leak stack only 1 to 2 U_T at tt and ss_cold, and a quarter of the first pulse's kick on vbp remained (review case H1). It is W=0.42 L=0.5, in series with an nFET on pd_b that cuts it in power-down.
-- **Code 4 read first and last drifted apart again.** With the coupling devices, the monitor's hold and the rest clamp, code 4 read first and last differed by 0.14% at tt (trim bench at commit 5b17133, synapse drawn and extracted), over the 0.1% row. The first pulse after the operating point found the synapse's gain node (1.35 pF fed by about 36 pA) 0.8 mV from the level that the search's later pulses keep it at, and its peak 1.7% higher. Starting from the operating point with pd released cut the difference to 0.090%. A conditioning slot at code 4, whose pulse is not read, now precedes every run of the search, and the same bench reads 0.065%.
+- **Code 4 read first and last drifted apart again.** With the coupling devices, the monitor's hold and the rest clamp, code 4 read first and last differed by 0.14% at tt (trim bench at commit 5b17133, synapse drawn and extracted), over the 0.1% row. In that run's deck with the gain node saved, the first pulse after the operating point found the gain node (1.35 pF fed by about 36 pA) 0.8 mV from the level that the search's later pulses keep it at, and its peak 1.7% higher. In a development deck of the same search, starting from the operating point with pd released cut the difference to 0.090%. A conditioning slot at code 4, whose pulse is not read, now precedes every run of the search, and the same bench reads 0.065%.
 - **trim_temperature short at ff_hot.** In the run of .ci/run at commit ffd023b, ff_hot trims to code 7 at 27 C (81.1 us, 18.9% short of 100 us, in the pending list) and reads 84.77 us at 70 C against the 85 us floor. The code saturates, so the row rests on code 7's ratio to code 4 alone (1.150 at ff_hot). Raising it with every step still under 104/96 needs more than a larger S0 or S1, because ss_cold's steps from code 0 to 1 and 1 to 2 are already 1.080, so S2 has to shrink against C1 as well. That has not been built yet, and the row stands in the pending list.
 - **Operating points at ss_cold.** With the drawn synapse and the new lines, the model bench's ladder and channel decks failed their operating points at ss_cold under reltol 1e-4 (gmin and source stepping both failed). With 100 gmin steps the channel deck's operating point converged on a state with vbn at 4.4 V and 1 mA from vdda, and the channel never fired. Both decks now use the tolerances of the channel bench and the trim search, with the default reltol, and their operating points converge directly (both decks at ss_cold, run alone).
 
@@ -256,6 +256,7 @@ Spike generator and output stage
 - **The membrane's leak on vbn.** Each reset of vmem (about 0.3 V to 0 V) pulled vbn through the leak's gate-drain capacitance by 2.1 to 2.4 mV, and on vbn_s the same leak would have dipped that line by 11 mV and taken up to 35% of the starved stages' current (review case H3). The membrane's and the adaptation's leaks now take their gates from a line of their own, vbn_m. Its first diode (two W=1 L=7.5 devices on two W=1 L=20 copies) carried the leaks' current within 2% at tt but 10% high at ff_hot. One W=3 L=12 copy into one W=2 L=8.75 diode keeps it within 1% at the three corners (development decks of the line).
 - **The adaptation's gain current on vbp.** The two long pFETs that set the adaptation's gain current had their drain on the gain diode's node, which jumps at every spike, and moved vbp with it. They now mirror a local line vbp_a, which an nFET on vbn feeds into a short pFET diode held by a 3 x 3 um MIM.
 - **ready high in the NAND's stack.** With the ready nFET in the middle of the NAND's stack, the chain's steps at the mask's edge and at each spike reached ready through its gate-drain capacitance, and ready's buffer passed them through bias_ok_n to vbn. The ready nFET now sits at the bottom of the stack, where its drain moves by millivolts. After the three changes the channel bench at tt at commit 5b17133 (synapse and membrane drawn and extracted) reads 0.60 mV on vbp and 0.17 mV on vbn over the 10 ms after the mask, against 3.6 to 4.3 mV before.
+- **Zero-weight record too short at ss_cold.** After the lines moved, the adaptation bench's zero-weight run at ss_cold held ten output events in its 14 ms record, one short of the eleven that ten intervals need, because the interval at 1 nA of drive reads 1296 us there. The bench failed without a figure. The record is 16 ms, and the bench reads 1306 us for the first interval and 0.62% of spread (adaptation bench at ss_cold in the run of .ci/run at commit ffd023b). Whether vbn_m or another change of the lines lengthened the interval was not isolated.
 
 Sequencer, co-simulation and level shifter
 -------------------------------------------

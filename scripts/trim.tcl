@@ -267,7 +267,7 @@ proc trim::environment {name} {
 
 # Every run starts with one conditioning slot whose pulse is not read. The gain node's large
 # capacitor moves by about 0.7 mV with the pulses of the first slots, and without that slot the
-# first pulse alone saw the node off its level in the search and read code 4 0.18% off the last.
+# first pulse alone saw the node off its level and read code 4 0.14% off the last at tt.
 proc trim::run {folder name header codes vdd vdd_dig} {
     variable slot
     variable hold
