@@ -64,7 +64,7 @@ Figures from the run of `.ci/run` on a clean clone at commit ffd023b (2026-12-23
 
 "Extracted" means that the synapse and the membrane are taken from their extraction and the other blocks from their schematics. The drawn synapse measures 5887 um² and the drawn membrane 1158 um², both clean in DRC (KLayout and Magic) and matching their schematics in LVS. The routed sequencer is 34.04 x 35.36 um. `make crossings` runs the shortest benches at six crossings of the ranges outside CI, and `make model-records` runs the model's long sweeps. Their results are in the design notes, and the datasheet is doc/datasheet.md.
 
-Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints on every run. At this commit it holds three rows of the trim: trim_error at ff_hot and trim_sweep, out of reach with three recorded attempts each, and trim_temperature at ff_hot, 0.23 us short, with what its next attempt must change. The design notes (doc/design_notes.rst) keep each failure met while building, and doc/design_review.rst keeps the cases of the plan reviews with the runs that cover them.
+Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints on every run. At this commit it holds three rows of the trim: trim_error at ff_hot and trim_sweep, out of reach with three recorded attempts each, and trim_temperature at ff_hot, 0.23 us short, with what its next attempt must change. A fourth line, under a project key, holds the quiescent power's stretch row, which gates nothing and reads 17.9 nW against 15 nW. The design notes (doc/design_notes.rst) keep each failure met while building, and doc/design_review.rst keeps the cases of the plan reviews with the runs that cover them.
 
 ## Commands
 
