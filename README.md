@@ -20,7 +20,7 @@ The whole channel is built at transistor level. The synapse and the membrane are
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone at commit ffd023b (2026-12-23), which ran `signoff run` on all three configurations: SIGNOFF PASS for dpi_synapse and dpi_membrane, and for channel every row met except trim_error, trim_temperature and trim_sweep, which are now in the pending list (channel SIGNOFF OPEN once they are listed). The synapse and the membrane are simulated from their extracted layouts (capacitance only), every other block from its schematic. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The trim code is 4 unless a row says otherwise. The model's figures come from the real-number model with parameters fitted at the same corner.
+Figures from the run of `.ci/run` on a clean clone at commit ffd023b (2026-12-23), which ran `signoff run` on all three configurations: SIGNOFF PASS for dpi_synapse and dpi_membrane, and for channel every row met except trim_error, trim_temperature and trim_sweep. With those three in the pending list, the run of `.ci/run` at commit e13ec19 (same circuits and benches, same figures) gave SIGNOFF OPEN for channel, SIGNOFF PASS for the other two and 235 passed, 0 failed. The synapse and the membrane are simulated from their extracted layouts (capacitance only), every other block from its schematic. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The trim code is 4 unless a row says otherwise. The model's figures come from the real-number model with parameters fitted at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Netlist | Limit |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ make sim     # netlists and sequencer build, then the channel bench at tt: outpu
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
-Both commands build everything they need from source. `make cases` remakes the test inputs in tests/cases after a change of their generator, which `make check` compares with the committed files. Outside CI, `make crossings` runs the crossings of the ranges, `make model-records` the model's long sweeps, `make flow` the sequencer's flow alone, `make pictures` the layout pictures and `bash scripts/datasheet_plots.sh` the datasheet's curves (it installs gnuplot from Debian's packages when missing). `make test` is what `.ci/run` calls. On 2026-12-23 a run of `.ci/run` on a clean clone at commit ffd023b, on 8 cores, spent 1424 s in `make test`.
+Both commands build everything they need from source. `make cases` remakes the test inputs in tests/cases after a change of their generator, which `make check` compares with the committed files. Outside CI, `make crossings` runs the crossings of the ranges, `make model-records` the model's long sweeps, `make flow` the sequencer's flow alone, `make pictures` the layout pictures and `bash scripts/datasheet_plots.sh` the datasheet's curves (it installs gnuplot from Debian's packages when missing). `make test` is what `.ci/run` calls. On 2026-12-23 runs of `.ci/run` on a clean clone at commits ffd023b and e13ec19, on 8 cores, spent 1424 s and 1475 s in `make test`.
 
 The project needs these tools, which the machine image provides: xschem, ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim, simulation="ivlng"), Icarus Verilog, Tcl 8.6 with tcltest, Magic, Netgen and KLayout for the drawn cells, OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in the pending list.
 
