@@ -44,7 +44,7 @@ Figures from the run of `.ci/run` on a clean clone at commit ffd023b (2026-12-23
 | Mean synaptic current, largest deviation from the line, 1 to 20 kHz | 5.5% | 4.4% | 4.7% | extracted | below 10% |
 | Mean at 5 kHz over (I_g·I_w/I_tau)·Δt·ν | 1.02 | 0.99 | 1.00 | extracted | 0.8 to 1.25 |
 | vb_g pin swing over 1 to 20 kHz | 0.41 mV | 0.33 mV | 0.53 mV | extracted | at most 1 mV |
-| Gain node after a first power-up, to 5% of the gain current | 16.1 ms | 20.6 ms | 11.8 ms | extracted | at most 30 ms (project row) |
+| Gain node after a first power-up, to 5% of the gain current, vb_g current flowing before vdda ramps | 16.1 ms | 20.6 ms | 11.8 ms | extracted | at most 30 ms (project row) |
 | Interval growth, typical adaptation weight, 1 nA drive | 1.47 | 1.54 | 1.37 | extracted | at least 1.3 |
 | Interval spread, adaptation weight at zero | 0.22% | 0.62% | 0.18% | extracted | at most 5% |
 | I_tau after a supply ramp from zero | 0.244 nA | 0.191 nA | 0.329 nA | extracted | at least 0.15 nA |
