@@ -157,7 +157,9 @@ On the release of pd the sequencer synchronises the release to clk, holds the me
 | pd release to the fall of rst_mem and mask | 545.9 us at every corner (clk at 32.768 kHz) |
 | End of a 100 us vdda ramp to bias_ok | 1.5 to 2.8 ms (reference-only development deck, three corners) |
 | End of a 10 ms vdda ramp to bias_ok | 1.2 to 2.5 ms (reference-only development deck, three corners) |
-| End of a 100 us vdda ramp to the synapse's gain within 5%, with the vb_g current flowing before vdda ramps | 16.0 ms at tt, 20.6 ms at ss_cold, 11.8 ms at ff_hot |
+| End of a 100 us vdda ramp to the synapse's gain within 5%, with the vb_g current flowing before vdda ramps | 16.1 ms at tt, 20.6 ms at ss_cold, 11.8 ms at ff_hot |
+
+The first, second and last rows are from the run of `.ci/run` on a clean clone at commit 1b0d390 (the wake, sequencer_check and gain_power_up benches). The bias_ok rows are from a reference-only development deck that is not in the project; the channel's start-up benches do not measure the time to bias_ok.
 
 At power-on the reference starts by itself, and bias_ok holds the membrane in reset and spike_out low while vdda rises and for the times above after the ramp ends. A vdda step in operation (1.62 to 1.98 V in 1 us) does not assert the hold. After a first power-up the synapse's gain node needs the time in the last row to settle, because it is charged by a copy of I_g. A vb_g line that rises with vdda first settles at I_g through its own gate capacitance, which adds to these times. A wake-up from power-down does not repeat this.
 
